@@ -1,0 +1,42 @@
+# meret-shunt: the project's commands.
+#   make          the whole modulator at the typical corner (transistors), printing its bitstream mean
+#   make check    the tests, then `signoff run` on every configuration in signoff/, then signoff/pending
+#   make params   regenerate spice/params.spice with the loop solver
+#   make test     the Python tests only
+#   make bench B=ota1_loop [C=tt]   one bench at one corner, while designing
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: all mod check test signoff params bench crossings
+all: mod
+
+mod:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/meret_shunt.toml mod_dc --corner tt | tee build/mod_dc.tt.log | grep -E "^\s*(mean|idd_ua)\b|^mod_dc|SIGNOFF|rror" || true
+	@grep -Eq "mean *=? *[-0-9.]" build/mod_dc.tt.log || { echo "make: the modulator gave no mean"; exit 1; }
+
+params:
+	cd python && $(PYTHON) -m meret.solver --out ../spice/params.spice $(SOLVER_ARGS)
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+check:
+	@status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "== signoff/pending (open items, not yet met or not yet built)"; \
+	cat signoff/pending; \
+	exit $$status
+
+bench:
+	$(SIGNOFF) sim signoff/meret_shunt.toml $(B) --corner $(or $(C),tt)

@@ -1,0 +1,72 @@
+ota1_start: the first op-amp's CMFB started with both outputs at a rail, then released
+* What the bench stands for: ota1 in its integrator (R1 a side to a 0 V source through 10 ohm, C1
+* four MIM units a side, DAC1 with both switches on for a symmetric current into the summing nodes,
+* R2 into a virtual ground at VCM, the wire estimates of spice/modulator.spice). Bias stands in as
+* ideal sinks of Iref at IBT and IB, VCM as a source.
+* Both outputs are held at a rail by bench switches (10 ohm on) until trel, then released. Run 1:
+* VDD; run 2: VSS. Figure: cm_err_mv = |output CM - VCM| 5 us after release, in mV, once for each
+* start (a CMFB that sticks at a rail gives hundreds of mV).
+.include ../spice/params.spice
+.include ../spice/ota1.spice
+.include ../spice/dac1.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+.param rail=1 trel=2u
+VDD vdd 0 {vdd}
+VCMS vcm 0 {0.75*vref}
+IBT ibt 0 {i1/2}
+IB1 ib1 0 {i1/2}
+
+VS src 0 0
+RSP src mp 10
+RSN src mn 10
+XR1P mp sp1 0 sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XR1N mn sn1 0 sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XC1P1 sp1 o1n sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
+XC1P2 sp1 o1n sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
+XC1P3 sp1 o1n sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
+XC1P4 sp1 o1n sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
+XC1N1 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
+XC1N2 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
+XC1N3 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
+XC1N4 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
+XOTA vdd 0 sp1 sn1 o1p o1n vcm ibt ota1
+XDAC vdd 0 0 0 sn1 sp1 ib1 dac1
+XR2P o1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
+XR2N o1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
+CWSP sp1 0 20f
+CWSN sn1 0 20f
+CWOP o1p 0 40f
+CWON o1n 0 40f
+
+* the hold: bench switches from each output to the rail, opened at trel over 10 ns
+VF frc 0 {rail*vdd}
+VCTL ctl 0 PWL(0 1 {trel} 1 {trel+10n} 0)
+SP o1p frc ctl 0 swhold
+SN o1n frc ctl 0 swhold
+.model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.control
+set num_threads=1
+* start 1: outputs held at VDD
+alterparam rail=1
+reset
+tran 10n 7.5u
+let cm = (v(o1p)+v(o1n))/2 - v(vcm)
+meas tran cmh FIND cm AT=1.9u
+meas tran cme FIND cm AT=7u
+let e1 = abs(cme)*1e3
+echo "held CM, start from VDD: $&cmh V above VCM"
+echo "cm_err_mv = $&e1"
+* start 2: outputs held at VSS
+alterparam rail=0
+reset
+tran 10n 7.5u
+let cm = (v(o1p)+v(o1n))/2 - v(vcm)
+meas tran cmh2 FIND cm AT=1.9u
+meas tran cme2 FIND cm AT=7u
+let e2 = abs(cme2)*1e3
+echo "held CM, start from VSS: $&cmh2 V from VCM"
+echo "cm_err_mv = $&e2"
+.endc
+.end

@@ -1,0 +1,451 @@
+* bias: V-to-I that sets meret-shunt's full scale from resistor ratios, with start-up and VCM.
+*
+* A single-stage OTA (PMOS input pair at 0.6 V) forces k*VREF (k = 1/2, from two equal strings of
+* R1's own res_high_po unit) onto the top of Rbias + Rrep, where Rbias is N = 48 R1 units and
+* Rrep is 48 copies of inmux's normal-mode switch SWN (gate at VDD, at the ground end). So
+*   Iref = k*VREF/(N*(R1 + Rsw)),  I1 = 2*Iref (dac1),  FS = I1*(R1 + Rsw) = 2*k*VREF/N = 25 mV
+* and sheet resistance, switch resistance and temperature cancel. The reference leg carrying Iref
+* is a cascoded PMOS unit (mpr + mprc), the unit that dac1 uses; the OTA drives its gate (vg).
+* A copy leg (mpk + mpkc, same unit, same Vsd by the same cascode) turns Iref into the NMOS gate
+* line vgn; cascoded NMOS sinks, whole numbers of one 3.2/16 unit, pull the outputs:
+*   IB1 = Iref (20 units), IBT1 = Iref (20), IBT2 = Iref/5 (4), IB2 = Iref/10 (2), IB3 = Iref/20 (1).
+* Each output SINKS current out of a consumer's diode-connected PMOS at that port.
+* VCM = 0.75*VREF from a res_high_po divider of VREF (gates load it only).
+*
+* Headroom in this kit: a long pfet_01v8 has |Vth| of about 1.06 V at tt and 1.17 V at ss and
+* -40 C, so at 1.62 V the reference source runs at a moderate overdrive (about 0.25 V) with its
+* gate near 0.25 V, its cascode gate at VSS (Vsd of the source = VDD - Vsg(cascode), about 0.5 V
+* at ss_cold), and the OTA pair needs the kit's lowest-threshold length (0.15 um) to fit a tail
+* at 0.6 V input. The sinks' headroom (their port sits at VDD - Vsg of the consumer's PMOS,
+* 0.24 V at ss_cold for a dac1 unit) holds the NMOS units to Vov of about 0.1 V, whose gm sets
+* a noise floor in IB1 (see the noise note in the design notes).
+*
+* Ports: VDD VSS VREF (1.2 V in, 6.9 uA drawn) IB1 IB2 IB3 IBT1 IBT2 (cascoded current sinks,
+* each into a consumer's PMOS diode; exact while the port is at 0.22 V or more) VCM (0.9 V out,
+* about 110 kohm, 2 pF to VSS, gates only).
+* Parameters from spice/params.spice: runit_w, runit_l (R1's unit).
+*
+.subckt bias VDD VSS VREF IB1 IB2 IB3 IBT1 IBT2 VCM
+
+* ---- reference leg: Iref = VREF/2 / (Rbias + Rrep) ----
+* unit source 32/16 (the dac1 unit): Vov about 0.25 V at 5 uA, so its gate stays above 0.2 V at
+* ss_cold, where the OTA's output can still hold gain; 512 um2 for flicker noise
+XMPR nr vg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* cascode 16/0.5: short (|Vth| 0.1 V below a long device), body at its source, gate at VSS:
+* Vsd(mpr) = VDD - Vsg(mprc), about 0.8 V at tt and 0.5 V at ss_cold, with no bias leg
+XMPRC x VSS nr nr sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---- copy leg: the same unit and cascode, same Vsd, so Icopy = Iref ----
+XMPK nk vg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPKC vgn VSS nk nk sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* NMOS input of the low-voltage cascode mirror: 20 source units (gate at the cascode's drain vgn)
+* and 20 cascode units at vcn. NMOS unit 3.2/16 nf=1 (0.24 uA, Vov about 0.1 V for headroom,
+* 51 um2 against flicker noise; at this gm its thermal noise is the floor of IB1's noise); every sink is
+* whole units of it, one instance each: the kit's nfet bins change with nf, so no fingers here
+XMNDS1 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS2 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS3 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS4 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS5 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS6 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS7 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS8 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS9 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS10 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS11 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS12 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS13 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS14 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS15 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS16 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS17 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS18 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS19 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDS20 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC1 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC2 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC3 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC4 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC5 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC6 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC7 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC8 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC9 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC10 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC11 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC12 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC13 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC14 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC15 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC16 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC17 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC18 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC19 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMNDC20 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+
+* ---- vcn: NMOS cascode gate, Vgs(cascode) + about 0.15 V of Vds for every source unit ----
+* mpcn: 1.6/8, 1/10 of the unit's W/L (about 0.5 uA from vg); a bias only, no cascode
+XMPCN vcn vg VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=8 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+* mncn: 1.2/10 diode, about 8 times the units' current density: vcn about vgn + 0.15 V,
+* so the units sit at Vds 0.15 V at ss_cold (Vdsat 0.08 V) and a sink works down to 0.22 V
+XMNCN vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+
+* ---- OTA: single-stage folded cascode, PMOS pair at 0.6 V, output vg ----
+* tail: 6.4/8 at vg, 0.4 of the unit's W/L (about 2 uA); Vsd 0.3 V at ss_cold. To first order the output
+* current is Ip1 - Ip2, so the tail's own tie to vg does not enter the loop
+XMPT nt vg VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=8 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+* pair 80/0.15 nf=16: the kit's lowest |Vth| (0.88 V at ss_cold), the only length that leaves the
+* tail 0.3 V at 0.6 V input and 1.62 V; wide for gm and flicker; bodies at the common source.
+* mp1 (non-inverting) takes x, mp2 (inverting) takes vmid: x up -> vg up -> Iref down
+XMP1 f1 x nt nt sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMP2 f2 vmid nt nt sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* folding sinks: 6 units each (about 1.4 uA: 1 uA of the pair + 0.4 uA up each branch), their
+* cascodes at vcn; f1, f2 sit about 0.15 V up, so the pair's Vsd matches on both sides
+XMF1S1 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1S2 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1S3 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1S4 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1S5 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1S6 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1C1 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1C2 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1C3 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1C4 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1C5 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF1C6 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2S1 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2S2 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2S3 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2S4 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2S5 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2S6 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2C1 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2C2 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2C3 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2C4 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2C5 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2C6 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* PMOS load mirror 2/4 (about 0.4 uA): ml is the diode side, vg the output
+XMPL1 ml ml VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPL2 vg ml VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* compensation: dominant pole at vg, to VDD (the sources' reference), 50x50 um: about 5 pF
+XCC vg VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* ---- start-up: a kick on the supply ramp, nothing drawn once running ----
+* csu couples su up with VDD while the bias is off; msu then pulls vg down, the PMOS legs
+* conduct, vgn rises and msd discharges su and holds it at VSS (msd on, nothing to sink):
+* no static current. csu 15x15 um (0.45 pF) against about 10 fF on su.
+XCSU su VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* msu 1/1: pulls vg under the 1.4 uA the OTA can push up
+XMSU vg su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD su vgn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- output sinks (units of 3.2/16 at vgn, cascode units 3.2/2 at vcn) ----
+* IB1 = Iref: 20 units, the same as the input mnd, at the same Vds (cascodes): exact ratio
+XMO1S1 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S2 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S3 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S4 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S5 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S6 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S7 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S8 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S9 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S10 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S11 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S12 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S13 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S14 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S15 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S16 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S17 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S18 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S19 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1S20 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C1 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C2 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C3 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C4 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C5 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C6 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C7 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C8 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C9 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C10 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C11 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C12 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C13 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C14 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C15 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C16 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C17 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C18 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C19 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO1C20 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* IBT1 = Iref: 20 units
+XMOT1S1 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S2 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S3 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S4 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S5 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S6 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S7 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S8 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S9 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S10 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S11 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S12 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S13 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S14 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S15 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S16 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S17 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S18 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S19 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1S20 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C1 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C2 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C3 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C4 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C5 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C6 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C7 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C8 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C9 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C10 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C11 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C12 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C13 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C14 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C15 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C16 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C17 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C18 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C19 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT1C20 IBT1 vcn not1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* IBT2 = Iref/5: 4 units
+XMOT2S1 not2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT2S2 not2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT2S3 not2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT2S4 not2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT2C1 IBT2 vcn not2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT2C2 IBT2 vcn not2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT2C3 IBT2 vcn not2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOT2C4 IBT2 vcn not2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* IB2 = Iref/10: 2 units
+XMO2S1 no2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO2S2 no2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO2C1 IB2 vcn no2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO2C2 IB2 vcn no2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* IB3 = Iref/20: 1 unit
+XMO3S1 no3 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMO3C1 IB3 vcn no3 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+
+* ---- VCM = 0.75*VREF: 8 equal segments of 0.35/80 (about 80 kohm each, 1.9 uA from VREF) ----
+XRV1 VREF v1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRV2 v1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRV3 VCM v3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRV4 v3 v4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRV5 v4 v5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRV6 v5 v6 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRV7 v6 v7 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRV8 v7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* decoupling of VCM (the CMFB gates kick it): 32x32 um, about 2 pF
+XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ---- Rbias: N = 48 R1 units in series, top at x ----
+XRB1 x rb1 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB4 rb3 rb4 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB5 rb4 rb5 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB6 rb5 rb6 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB7 rb6 rb7 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB8 rb7 rb8 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB9 rb8 rb9 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB10 rb9 rb10 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB11 rb10 rb11 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB12 rb11 rb12 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB13 rb12 rb13 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB14 rb13 rb14 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB15 rb14 rb15 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB16 rb15 rb16 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB17 rb16 rb17 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB18 rb17 rb18 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB19 rb18 rb19 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB20 rb19 rb20 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB21 rb20 rb21 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB22 rb21 rb22 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB23 rb22 rb23 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB24 rb23 rb24 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB25 rb24 rb25 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB26 rb25 rb26 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB27 rb26 rb27 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB28 rb27 rb28 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB29 rb28 rb29 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB30 rb29 rb30 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB31 rb30 rb31 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB32 rb31 rb32 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB33 rb32 rb33 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB34 rb33 rb34 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB35 rb34 rb35 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB36 rb35 rb36 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB37 rb36 rb37 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB38 rb37 rb38 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB39 rb38 rb39 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB40 rb39 rb40 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB41 rb40 rb41 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB42 rb41 rb42 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB43 rb42 rb43 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB44 rb43 rb44 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB45 rb44 rb45 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB46 rb45 rb46 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB47 rb46 rb47 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRB48 rb47 rr0 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+* ---- Rrep: 48 copies of inmux's SWN (nfet 20/0.5 nf=4, gate at VDD), at the ground end ----
+XMRR1 rr0 VDD rr1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR2 rr1 VDD rr2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR3 rr2 VDD rr3 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR4 rr3 VDD rr4 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR5 rr4 VDD rr5 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR6 rr5 VDD rr6 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR7 rr6 VDD rr7 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR8 rr7 VDD rr8 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR9 rr8 VDD rr9 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR10 rr9 VDD rr10 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR11 rr10 VDD rr11 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR12 rr11 VDD rr12 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR13 rr12 VDD rr13 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR14 rr13 VDD rr14 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR15 rr14 VDD rr15 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR16 rr15 VDD rr16 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR17 rr16 VDD rr17 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR18 rr17 VDD rr18 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR19 rr18 VDD rr19 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR20 rr19 VDD rr20 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR21 rr20 VDD rr21 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR22 rr21 VDD rr22 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR23 rr22 VDD rr23 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR24 rr23 VDD rr24 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR25 rr24 VDD rr25 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR26 rr25 VDD rr26 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR27 rr26 VDD rr27 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR28 rr27 VDD rr28 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR29 rr28 VDD rr29 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR30 rr29 VDD rr30 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR31 rr30 VDD rr31 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR32 rr31 VDD rr32 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR33 rr32 VDD rr33 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR34 rr33 VDD rr34 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR35 rr34 VDD rr35 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR36 rr35 VDD rr36 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR37 rr36 VDD rr37 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR38 rr37 VDD rr38 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR39 rr38 VDD rr39 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR40 rr39 VDD rr40 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR41 rr40 VDD rr41 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR42 rr41 VDD rr42 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR43 rr42 VDD rr43 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR44 rr43 VDD rr44 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR45 rr44 VDD rr45 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR46 rr45 VDD rr46 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR47 rr46 VDD rr47 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+XMRR48 rr47 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+* ---- k divider: two equal strings of 48 R1 units, vmid = VREF/2 (5 uA from VREF) ----
+XRKA1 VREF ka1 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA2 ka1 ka2 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA3 ka2 ka3 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA4 ka3 ka4 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA5 ka4 ka5 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA6 ka5 ka6 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA7 ka6 ka7 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA8 ka7 ka8 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA9 ka8 ka9 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA10 ka9 ka10 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA11 ka10 ka11 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA12 ka11 ka12 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA13 ka12 ka13 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA14 ka13 ka14 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA15 ka14 ka15 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA16 ka15 ka16 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA17 ka16 ka17 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA18 ka17 ka18 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA19 ka18 ka19 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA20 ka19 ka20 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA21 ka20 ka21 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA22 ka21 ka22 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA23 ka22 ka23 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA24 ka23 ka24 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA25 ka24 ka25 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA26 ka25 ka26 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA27 ka26 ka27 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA28 ka27 ka28 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA29 ka28 ka29 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA30 ka29 ka30 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA31 ka30 ka31 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA32 ka31 ka32 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA33 ka32 ka33 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA34 ka33 ka34 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA35 ka34 ka35 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA36 ka35 ka36 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA37 ka36 ka37 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA38 ka37 ka38 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA39 ka38 ka39 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA40 ka39 ka40 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA41 ka40 ka41 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA42 ka41 ka42 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA43 ka42 ka43 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA44 ka43 ka44 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA45 ka44 ka45 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA46 ka45 ka46 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA47 ka46 ka47 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKA48 ka47 vmid VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB1 vmid kb1 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB2 kb1 kb2 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB3 kb2 kb3 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB4 kb3 kb4 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB5 kb4 kb5 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB6 kb5 kb6 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB7 kb6 kb7 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB8 kb7 kb8 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB9 kb8 kb9 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB10 kb9 kb10 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB11 kb10 kb11 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB12 kb11 kb12 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB13 kb12 kb13 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB14 kb13 kb14 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB15 kb14 kb15 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB16 kb15 kb16 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB17 kb16 kb17 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB18 kb17 kb18 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB19 kb18 kb19 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB20 kb19 kb20 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB21 kb20 kb21 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB22 kb21 kb22 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB23 kb22 kb23 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB24 kb23 kb24 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB25 kb24 kb25 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB26 kb25 kb26 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB27 kb26 kb27 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB28 kb27 kb28 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB29 kb28 kb29 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB30 kb29 kb30 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB31 kb30 kb31 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB32 kb31 kb32 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB33 kb32 kb33 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB34 kb33 kb34 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB35 kb34 kb35 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB36 kb35 kb36 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB37 kb36 kb37 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB38 kb37 kb38 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB39 kb38 kb39 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB40 kb39 kb40 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB41 kb40 kb41 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB42 kb41 kb42 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB43 kb42 kb43 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB44 kb43 kb44 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB45 kb44 kb45 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB46 kb45 kb46 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB47 kb46 kb47 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XRKB48 kb47 VSS VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+.ends bias

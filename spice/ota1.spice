@@ -1,0 +1,153 @@
+* ota1: the first integrator's op-amp (integrator 1 of meret-shunt).
+* Fully differential two-stage Miller amplifier: PMOS input pair on resistively degenerated NMOS
+* loads, NMOS common-source output stage with NMOS and PMOS cascodes, Miller capacitors with
+* nulling resistors, resistive-sense CMFB acting on part of the pair's tail.
+* OUTP - OUTN = A (INP - INN); A0 about 91 dB with R2 as the load.
+*
+* Ports
+* INP, INN: the summing nodes (pin common mode + 13 mV: -60 to +75 mV, +-10 mV a side).
+* OUTP, OUTN: VCM common mode, +-0.125 V a side in operation, linear to +-0.25 V.
+* VCM: 0.9 V from bias, gate of the CMFB pair only (no DC current).
+* IBT: bias sinks Iref (5 uA) out of it, into a diode of two PMOS units: the port sits about
+*      1.19 V below VDD at tt (1.29 V at ss_cold, 1.10 V at ff_hot).
+* Current from VDD at tt: 35 uA (pair) + 2 x 22.5 uA (output legs) + 2.5 (CMFB) + 3 x 2.5 (bias
+*      branches) = 90 uA, plus the 5 uA of IBT that bias sinks.
+*
+* Sizes, and why
+* - Units: PMOS w 4 l 2 at 2.5 uA (0.18 V over threshold, 0.15 to 0.19 V of saturation voltage);
+*   NMOS load unit w 10 l 20 over 85 um of w 0.35 res_high_po (about 85 kohm, 0.21 V); plain NMOS
+*   unit w 5 l 20 at 2.5 uA. Every ratio is a whole number of repeated unit instances: a wider
+*   device falls in another of the kit's model bins and width terms (a 40/20 load against a 5/20
+*   diode made an 11 % tail/load imbalance and a 48 mV output CM error in the first cut).
+* - Input pair w 1000 l 4 (4000 um2 a side) at 17.5 uA, n-well tied to the common source: flicker
+*   noise sets the area (design review F3); weak inversion (gm/Id about 17) for thermal noise;
+*   no body effect, so the tail keeps 0.35 V at the top of the input range at ss_cold. It puts
+*   about 14.6 pF on each summing node (Cgs 11.8 pF, Cgb 2.8 pF), which the loop bench includes.
+* - Loads: 7 degenerated units a side (17.5 uA). The 0.21 V across each unit's resistor cuts the
+*   MOS's noise current by (1 + gm R)^2 = 8; the loads then give 17 % of the op-amp's noise power.
+* - Output legs: 9 PMOS units (22.5 uA) against 1.2 x the integrator's peak current (17 uA,
+*   review F3); NMOS w 100 l 0.5 (gm/Id 22, gm 0.49 mS: the output pole on about 8 pF of C1 in
+*   series with the summing node) under a w 40 l 0.5 cascode (gate vbn); PMOS cascode w 64 l 1.
+* - Compensation: 4.1 pF (two 32 um MIM units) with 6 kohm (w 1.41 l 25 res_high_po) a side, from
+*   the first-stage output to the opposite-phase output. The resistor's zero sits on the output
+*   pole; a larger one lifts the loop's high-frequency floor and erodes the gain margin.
+* - CMFB: 2 x 370 kohm sense (w 0.35 l 400) with 0.3 pF across each; NMOS pair w 20 l 1 (weak
+*   inversion) on a 2.5 uA tail; its cmc diode is mirrored 1:2 into the tail (2.5 uA of 35 at
+*   balance, 0 to 5 uA): a CM loop of about 0.5 MHz, under the pair's source-node pole (4 MHz).
+.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IBT
+
+* ---- bias ----
+* IBT: the reference diode, two PMOS units
+XMB1 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vbn: one PMOS unit into a degenerated NMOS load unit (diode); also the output NMOS cascode gate
+XMBN vbn IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB vbn vbn xmnbs VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRNBd xmnbs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+* vbn2: one PMOS unit into a plain NMOS unit diode, for the sinks with no room for degeneration:
+* the CMFB tail (0.3 V) and the PMOS cascode bias (0.05 to 0.3 V)
+XMBN2 vbn2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB2 vbn2 vbn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* vbpc, the PMOS cascode gate: a w 1 l 4 PMOS diode at 2.5 uA, 1.5 V below VDD
+XMNC vbpc vbn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPC vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- first stage ----
+* tail, fixed part: 13 PMOS units (32.5 uA); the CMFB adds 2 units at 1.25 uA each at balance
+XMT1 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT6 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT7 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT8 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT9 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT10 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT11 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT12 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT13 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair (see above)
+XM1 xn INP tail tail sky130_fd_pr__pfet_01v8 w=1000 l=4.0 nf=100 ad=145 as=145 pd=1029 ps=1029
+XM2 xp INN tail tail sky130_fd_pr__pfet_01v8 w=1000 l=4.0 nf=100 ad=145 as=145 pd=1029 ps=1029
+* loads: 7 degenerated NMOS units a side
+XM3_1 xn vbn xm3_1s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR3_1d xm3_1s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM3_2 xn vbn xm3_2s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR3_2d xm3_2s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM3_3 xn vbn xm3_3s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR3_3d xm3_3s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM3_4 xn vbn xm3_4s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR3_4d xm3_4s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM3_5 xn vbn xm3_5s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR3_5d xm3_5s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM3_6 xn vbn xm3_6s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR3_6d xm3_6s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM3_7 xn vbn xm3_7s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR3_7d xm3_7s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM4_1 xp vbn xm4_1s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR4_1d xm4_1s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM4_2 xp vbn xm4_2s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR4_2d xm4_2s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM4_3 xp vbn xm4_3s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR4_3d xm4_3s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM4_4 xp vbn xm4_4s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR4_4d xm4_4s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM4_5 xp vbn xm4_5s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR4_5d xm4_5s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM4_6 xp vbn xm4_6s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR4_6d xm4_6s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+XM4_7 xp vbn xm4_7s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR4_7d xm4_7s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+
+* ---- output stage: xn (the INP side) drives OUTP: INP up, xn down, OUTP up ----
+XM5P op1 xn VSS VSS sky130_fd_pr__nfet_01v8 w=100.0 l=0.5 nf=10 ad=29 as=29 pd=200.6 ps=200.6
+XM7P OUTP vbn op1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM9P OUTP vbpc op2 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XM11P_1 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11P_2 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11P_3 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11P_4 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11P_5 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11P_6 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11P_7 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11P_8 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11P_9 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5N on1 xp VSS VSS sky130_fd_pr__nfet_01v8 w=100.0 l=0.5 nf=10 ad=29 as=29 pd=200.6 ps=200.6
+XM7N OUTN vbn on1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM9N OUTN vbpc on2 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XM11N_1 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11N_2 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11N_3 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11N_4 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11N_5 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11N_6 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11N_7 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11N_8 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11N_9 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- Miller compensation: Cc with its nulling resistor, xn -> OUTP and xp -> OUTN ----
+XRCP xn kcp VSS sky130_fd_pr__res_high_po w=1.41 l=25.0
+XCCP1 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCCP2 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRCN xp kcn VSS sky130_fd_pr__res_high_po w=1.41 l=25.0
+XCCN1 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCCN2 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ---- CMFB ----
+* sense: OUTP and OUTN to vcms
+XRSP OUTP vcms VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XRSN OUTN vcms VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XCSP OUTP vcms sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCSN OUTN vcms sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* error amplifier: NMOS pair on one plain NMOS unit (2.5 uA)
+XMCT1 ct vbn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC1 cmc vcms ct VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2 cmr VCM ct VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* PMOS unit diodes; cmc drives 2 units of the tail
+XMC3 cmc cmc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4 cmr cmr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTC1 tail cmc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTC2 tail cmc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends ota1
