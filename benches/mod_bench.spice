@@ -51,6 +51,13 @@ RTEST test_src test 50
 xdut vdd vss vref clk test inp inn bs modulator
 CBS bs 0 20f
 
+* A defined start for the latches (comparator's SR latch, retime's master and slave), and the
+* integrators' outputs near VCM, so that the operating point is found and no latch starts
+* metastable (a failed operating point would fall back to a transient one).
+.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xretime.m)=0 v(xdut.xretime.mb)={vdd}
++ v(xdut.xretime.s)=0 v(xdut.xretime.sb)={vdd}
+.nodeset v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(xdut.o2p)=0.9 v(xdut.o2n)=0.9
+
 .tran 1n {tstop} 0 5n
 * constant vectors for the post script (python/meret/post_mean.py), which reads them from the log
 .csparam t_first={t_first_p}

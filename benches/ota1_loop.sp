@@ -5,7 +5,9 @@ ota1_loop: the first op-amp in its RC integrator loop, DM and CM loop gain broke
 * here with both switches on so that each summing node carries I1/2 of DAC current and an on-switch's
 * capacitance: a symmetric operating point; an integrator with a held DAC has none), R2 from each
 * output to OTA2's summing node (a virtual ground at VCM), and the routed-wire estimates of
-* spice/modulator.spice. Bias stands in as ideal sinks of Iref at IBT and IB, VCM as a source.
+* spice/modulator.spice. Bias
+* stands in as an ideal sink of Iref at IBT, a copy of its reference leg on DAC1's gate line IB1,
+* and a source at VCM.
 *
 * DM: the loop is broken between each op-amp output (o1p_a, o1n_a) and its load (o1p, o1n) by a
 * voltage injection (VTP, VTN) and a current injection (ITP, ITN), run in turn, the two sides in
@@ -34,14 +36,19 @@ ota1_loop: the first op-amp in its RC integrator loop, DM and CM loop gain broke
 .include ../spice/dac1.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* ota1's Miller capacitor a side (spice/ota1.spice, XCC*: two 32 um x 32 um MIM units) and CMFB sense
+* ota1's Miller capacitor a side (spice/ota1.spice, XCC*: two 36 um x 36 um MIM units) and CMFB sense
 * resistor (XRS*): for leg_need_ua only
-.param cc_ota1=4.1p rs_ota1=373k
+.param cc_ota1=5.2p rs_ota1=373k
 
 .param vdm=0 idm=0 icmi=0 vro=0 vcmac=0 a0ac=0
 VDD vdd 0 {vdd}
 VCMS vcm 0 {0.75*vref}
 IBT ibt 0 {i1/2}
+* DAC1's gate line IB1: a stand-in for bias's reference leg (spice/bias.spice: the unit mpr 32/16
+* under its cascode mprc 16/0.5, gate at VSS), diode-connected through the cascode and fed Iref by
+* an ideal sink, so that each DAC1 unit (a copy of mpr) carries Iref at mpr's Vsd
+XMPR nr ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=16 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPRC ib1 0 nr nr sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 IB1 ib1 0 {i1/2}
 
 * shunt source, 10 ohm a side, common mode 0 V

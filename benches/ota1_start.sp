@@ -2,7 +2,8 @@ ota1_start: the first op-amp's CMFB started with both outputs at a rail, then re
 * What the bench stands for: ota1 in its integrator (R1 a side to a 0 V source through 10 ohm, C1
 * four MIM units a side, DAC1 with both switches on for a symmetric current into the summing nodes,
 * R2 into a virtual ground at VCM, the wire estimates of spice/modulator.spice). Bias stands in as
-* ideal sinks of Iref at IBT and IB, VCM as a source.
+* an ideal sink of Iref at IBT, a copy of its reference leg on DAC1's gate line IB1, and a source
+* at VCM.
 * Both outputs are held at a rail by bench switches (10 ohm on) until trel, then released. Run 1:
 * VDD; run 2: VSS. Figure: cm_err_mv = |output CM - VCM| 5 us after release, in mV, once for each
 * start (a CMFB that sticks at a rail gives hundreds of mV).
@@ -15,6 +16,11 @@ ota1_start: the first op-amp's CMFB started with both outputs at a rail, then re
 VDD vdd 0 {vdd}
 VCMS vcm 0 {0.75*vref}
 IBT ibt 0 {i1/2}
+* DAC1's gate line IB1: a stand-in for bias's reference leg (spice/bias.spice: the unit mpr 32/16
+* under its cascode mprc 16/0.5, gate at VSS), diode-connected through the cascode and fed Iref by
+* an ideal sink, so that each DAC1 unit (a copy of mpr) carries Iref at mpr's Vsd
+XMPR nr ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=16 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPRC ib1 0 nr nr sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 IB1 ib1 0 {i1/2}
 
 VS src 0 0
@@ -48,25 +54,27 @@ SN o1n frc ctl 0 swhold
 
 .control
 set num_threads=1
-* start 1: outputs held at VDD
-alterparam rail=1
-reset
-tran 10n 7.5u
-let cm = (v(o1p)+v(o1n))/2 - v(vcm)
-meas tran cmh FIND cm AT=1.9u
-meas tran cme FIND cm AT=7u
-let e1 = abs(cme)*1e3
-echo "held CM, start from VDD: $&cmh V above VCM"
-echo "cm_err_mv = $&e1"
-* start 2: outputs held at VSS
-alterparam rail=0
-reset
-tran 10n 7.5u
-let cm = (v(o1p)+v(o1n))/2 - v(vcm)
-meas tran cmh2 FIND cm AT=1.9u
-meas tran cme2 FIND cm AT=7u
-let e2 = abs(cme2)*1e3
-echo "held CM, start from VSS: $&cmh2 V from VCM"
-echo "cm_err_mv = $&e2"
+* start 1: outputs held at VDD; start 2: at VSS. The CM 5 us after release is read off the
+* transient by interpolation (no meas: its printout would count as figures)
+foreach rl 1 0
+  alterparam rail=$rl
+  reset
+  tran 10n 7.5u
+  let cm = (v(o1p)+v(o1n))/2 - v(vcm)
+  let tm = time
+  let k = 0
+  while tm[k] < 7u
+    let k = k + 1
+  end
+  let fr = (7u - tm[k-1])/(tm[k] - tm[k-1])
+  let cme = cm[k-1] + fr*(cm[k] - cm[k-1])
+  let err = abs(cme)*1e3
+  if $rl = 1
+    echo "start from VDD:"
+  else
+    echo "start from VSS:"
+  end
+  echo "cm_err_mv = $&err"
+end
 .endc
 .end

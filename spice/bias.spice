@@ -5,42 +5,56 @@
 * Rrep is 48 copies of inmux's normal-mode switch SWN (gate at VDD, at the ground end). So
 *   Iref = k*VREF/(N*(R1 + Rsw)),  I1 = 2*Iref (dac1),  FS = I1*(R1 + Rsw) = 2*k*VREF/N = 25 mV
 * and sheet resistance, switch resistance and temperature cancel. The reference leg carrying Iref
-* is a cascoded PMOS unit (mpr + mprc), the unit that dac1 uses; the OTA drives its gate (vg).
+* is a cascoded PMOS unit (mpr under mprc, gate at VSS); the OTA drives its gate, the gate line IB1.
+* dac1's two source units are copies of mpr on IB1 itself, each under a copy of mprc (its steering
+* switch, gate at 0 V when on), so each sees mpr's Vsd and I1 = 2*Iref with no mirror between
+* (draw mpr and dac1's units in common centroid). IB1 carries no current: gates only.
 * A copy leg (mpk + mpkc, same unit, same Vsd by the same cascode) turns Iref into the NMOS gate
-* line vgn; cascoded NMOS sinks, whole numbers of one 3.2/16 unit, pull the outputs:
-*   IB1 = Iref (20 units), IBT1 = Iref (20), IBT2 = Iref/5 (4), IB2 = Iref/10 (2), IB3 = Iref/20 (1).
-* Each output SINKS current out of a consumer's diode-connected PMOS at that port.
+* line vgn; cascoded NMOS sinks, whole numbers of one 3.2/16 unit, pull the other outputs:
+*   IBT1 = Iref (20 units), IBT2 = Iref/5 (4), IB2 = Iref/10 (2), IB3 = Iref/20 (1).
+* Each of these SINKS current out of a consumer's diode-connected PMOS at that port.
 * VCM = 0.75*VREF from a res_high_po divider of VREF (gates load it only).
 *
 * Headroom in this kit: a long pfet_01v8 has |Vth| of about 1.06 V at tt and 1.17 V at ss and
 * -40 C, so at 1.62 V the reference source runs at a moderate overdrive (about 0.25 V) with its
 * gate near 0.25 V, its cascode gate at VSS (Vsd of the source = VDD - Vsg(cascode), about 0.5 V
-* at ss_cold), and the OTA pair needs the kit's lowest-threshold length (0.15 um) to fit a tail
-* at 0.6 V input. The sinks' headroom (their port sits at VDD - Vsg of the consumer's PMOS,
-* 0.24 V at ss_cold for a dac1 unit) holds the NMOS units to Vov of about 0.1 V, whose gm sets
-* a noise floor in IB1 (see the noise note in the design notes).
+* at ss_cold), and the OTA pair needs a length near the kit's lowest-threshold one (0.18 um) to fit
+* a tail at 0.6 V input. The sinks' headroom (their port sits at VDD - Vsg of the consumer's PMOS)
+* holds the NMOS units to Vov of about 0.1 V.
 *
-* Ports: VDD VSS VREF (1.2 V in, 6.9 uA drawn) IB1 IB2 IB3 IBT1 IBT2 (cascoded current sinks,
-* each into a consumer's PMOS diode; exact while the port is at 0.22 V or more) VCM (0.9 V out,
-* about 110 kohm, 2 pF to VSS, gates only).
+* Noise in I1 (input_noise row): mpr's noise arrives at dac1 doubled (M = 2, on the gate line, at
+* all in-band frequencies: the loop crosses over near 0.5 MHz), with the OTA's input noise and
+* Rbias's over Rbias + Rrep, and dac1's own two units. The copy leg and the NMOS sinks do not reach
+* I1. Input-referred at tt, 85 C: this block 0.67 uVrms (mpr 0.48, the OTA 0.38, Rbias 0.22,
+* the divider 0.15), dac1 0.34 (the noise bench's per-device list).
+*
+* Ports: VDD VSS VREF (1.2 V in, 6.9 uA drawn) IB1 (the gate line of the reference unit, a voltage:
+* 0.24 V at ss_cold, 0.49 V at tt, 0.73 V at ff_hot; to dac1's source gates only, no DC current;
+* dac1 loads it with about 8.4 pF) IB2 IB3 IBT1 IBT2 (cascoded current sinks, each into a
+* consumer's PMOS diode; exact while the port is at 0.22 V or more) VCM (0.9 V out, about
+* 110 kohm, 2 pF to VSS, gates only).
 * Parameters from spice/params.spice: runit_w, runit_l (R1's unit).
 *
 .subckt bias VDD VSS VREF IB1 IB2 IB3 IBT1 IBT2 VCM
 
 * ---- reference leg: Iref = VREF/2 / (Rbias + Rrep) ----
-* unit source 32/16 (the dac1 unit): Vov about 0.25 V at 5 uA, so its gate stays above 0.2 V at
-* ss_cold, where the OTA's output can still hold gain; 512 um2 for flicker noise
-XMPR nr vg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* cascode 16/0.5: short (|Vth| 0.1 V below a long device), body at its source, gate at VSS:
-* Vsd(mpr) = VDD - Vsg(mprc), about 0.8 V at tt and 0.5 V at ss_cold, with no bias leg
-XMPRC x VSS nr nr sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* unit source 40/20 nf=2 (dac1's two source units are copies of it, on IB1): W/L 2 gives Vov about
+* 0.25 V at 5 uA, so its gate stays above 0.2 V at ss_cold, where the OTA's output can still hold
+* gain; l = 20 um (the kit's longest fet bin) and 800 um2 for flicker noise, which arrives in I1
+* doubled (its thermal noise, at gm/Id near 6.6 /V, is the floor that headroom sets)
+XMPR nr IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* cascode 8/0.5 nf=2: short (|Vth| 0.1 V below a long device), body at its source, gate at VSS:
+* Vsd(mpr) = VDD - Vsg(mprc), about 0.8 V at tt and 0.5 V at ss_cold (0.27 V over Vdsat), with
+* no bias leg; dac1's steering switches are copies of it (gate at 0 V when on), one pair a source
+* unit; 8 um (not wider) keeps the four switch gates on D and DB small
+XMPRC x VSS nr nr sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- copy leg: the same unit and cascode, same Vsd, so Icopy = Iref ----
-XMPK nk vg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPKC vgn VSS nk nk sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPK nk IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPKC vgn VSS nk nk sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS input of the low-voltage cascode mirror: 20 source units (gate at the cascode's drain vgn)
 * and 20 cascode units at vcn. NMOS unit 3.2/16 nf=1 (0.24 uA, Vov about 0.1 V for headroom,
-* 51 um2 against flicker noise; at this gm its thermal noise is the floor of IB1's noise); every sink is
+* 51 um2 against flicker noise; its noise reaches only the sinks, not I1); every sink is
 * whole units of it, one instance each: the kit's nfet bins change with nf, so no fingers here
 XMNDS1 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMNDS2 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
@@ -84,104 +98,70 @@ XMNDC19 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd
 XMNDC20 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 
 * ---- vcn: NMOS cascode gate, Vgs(cascode) + about 0.15 V of Vds for every source unit ----
-* mpcn: 1.6/8, 1/10 of the unit's W/L (about 0.5 uA from vg); a bias only, no cascode
-XMPCN vcn vg VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=8 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+* mpcn: 1.6/8, 1/10 of the unit's W/L (about 0.5 uA from IB1); a bias only, no cascode
+XMPCN vcn IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=8 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
 * mncn: 1.2/10 diode, about 8 times the units' current density: vcn about vgn + 0.15 V,
 * so the units sit at Vds 0.15 V at ss_cold (Vdsat 0.08 V) and a sink works down to 0.22 V
 XMNCN vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
-* ---- OTA: single-stage folded cascode, PMOS pair at 0.6 V, output vg ----
-* tail: 6.4/8 at vg, 0.4 of the unit's W/L (about 2 uA); Vsd 0.3 V at ss_cold. To first order the output
-* current is Ip1 - Ip2, so the tail's own tie to vg does not enter the loop
-XMPT nt vg VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=8 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
-* pair 80/0.15 nf=16: the kit's lowest |Vth| (0.88 V at ss_cold), the only length that leaves the
-* tail 0.3 V at 0.6 V input and 1.62 V; wide for gm and flicker; bodies at the common source.
-* mp1 (non-inverting) takes x, mp2 (inverting) takes vmid: x up -> vg up -> Iref down
-XMP1 f1 x nt nt sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XMP2 f2 vmid nt nt sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* folding sinks: 6 units each (about 1.4 uA: 1 uA of the pair + 0.4 uA up each branch), their
-* cascodes at vcn; f1, f2 sit about 0.15 V up, so the pair's Vsd matches on both sides
-XMF1S1 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF1S2 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF1S3 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF1S4 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF1S5 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF1S6 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* ---- OTA: single-stage folded cascode, PMOS pair at 0.6 V, output IB1 (the gate line) ----
+* Its input noise enters I1 over Rbias + Rrep, doubled: the pair's gm is made large against the
+* folding sinks' and the load's (noise attempts 2 and 3 in the design notes).
+* tail: 12.8/8 nf=2 at IB1, 0.4 of the unit's W/L (about 4 uA, for the pair's gm); Vsd 0.29 V at
+* ss_cold (Vdsat 0.21 V). To first order the output current is Ip1 - Ip2, so the tail's own tie
+* to IB1 does not enter the loop
+XMPT nt IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=8 nf=2 ad=3.71 as=3.71 pd=26.18 ps=26.18
+* pair 320/0.18 nf=64: near the kit's lowest |Vth| (l = 0.15 um is lowest, but its subthreshold
+* slope gives gm/Id of only 13 /V at 85 C; 0.18 um gives 17 /V) and wide, so the tail keeps 0.29 V
+* at 0.6 V input and 1.62 V; 58 um2 for flicker; wider loads x (Rbias's node, a pole near 1 MHz)
+* and costs phase margin. Bodies at the common source.
+* mp1 (non-inverting) takes x, mp2 (inverting) takes vmid: x up -> IB1 up -> Iref down
+XMP1 f1 x nt nt sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 ad=92.8 as=92.8 pd=640.6 ps=640.6
+XMP2 f2 vmid nt nt sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 ad=92.8 as=92.8 pd=640.6 ps=640.6
+* folding sinks: 6 of 6.4/20 at vgn a side (about 2.6 uA: 2 uA of the pair + 0.6 uA up each branch,
+* 0.73 uA at ss_cold, 0.5 uA at ff_hot); 128 um2 each against flicker, as few as carry the pair, since
+* their gm (at vgn's Vov of 0.1 V) adds to the input noise as (gm_sink/gm_pair)^2. Their cascodes
+* at vcn; f1, f2 sit about 0.16 to 0.22 V up, alike, so the pair's Vsd matches on both sides
+XMF1S1 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF1S2 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF1S3 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF1S4 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF1S5 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF1S6 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XMF1C1 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMF1C2 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMF1C3 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMF1C4 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF1C5 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF1C6 ml vcn f1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2S1 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2S2 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2S3 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2S4 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2S5 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2S6 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2C1 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2C2 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2C3 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2C4 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2C5 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMF2C6 vg vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-* PMOS load mirror 2/4 (about 0.4 uA): ml is the diode side, vg the output
-XMPL1 ml ml VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPL2 vg ml VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* compensation: dominant pole at vg, to VDD (the sources' reference), 50x50 um: about 5 pF
-XCC vg VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XMF2S1 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF2S2 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF2S3 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF2S4 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF2S5 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF2S6 f2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMF2C1 IB1 vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2C2 IB1 vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2C3 IB1 vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMF2C4 IB1 vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* PMOS load mirror 4/8 (the branch current): ml is the diode side, IB1 the output; 32 um2 for
+* flicker, no larger: its gates set the mirror pole, which a larger load brings near the crossover
+XMPL1 ml ml VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL2 IB1 ml VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* compensation: dominant pole at IB1, to VDD (the sources' reference), 100x100 um: about 20 pF,
+* with the gates of the four 40/20 units on IB1 (dac1's two: 8.4 pF) a crossover near 0.5 MHz,
+* under the pole at x:
+* pm 60 deg at ss_cold (bias_loop)
+XCC IB1 VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * ---- start-up: a kick on the supply ramp, nothing drawn once running ----
-* csu couples su up with VDD while the bias is off; msu then pulls vg down, the PMOS legs
+* csu couples su up with VDD while the bias is off; msu then pulls IB1 down, the PMOS legs
 * conduct, vgn rises and msd discharges su and holds it at VSS (msd on, nothing to sink):
 * no static current. csu 15x15 um (0.45 pF) against about 10 fF on su.
 XCSU su VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* msu 1/1: pulls vg under the 1.4 uA the OTA can push up
-XMSU vg su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* msu 1/1: pulls IB1 under the 2.6 uA (the folding sinks' current) that the OTA can push up
+XMSU IB1 su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSD su vgn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- output sinks (units of 3.2/16 at vgn, cascode units 3.2/2 at vcn) ----
-* IB1 = Iref: 20 units, the same as the input mnd, at the same Vds (cascodes): exact ratio
-XMO1S1 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S2 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S3 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S4 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S5 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S6 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S7 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S8 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S9 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S10 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S11 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S12 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S13 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S14 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S15 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S16 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S17 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S18 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S19 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1S20 no1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C1 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C2 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C3 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C4 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C5 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C6 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C7 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C8 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C9 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C10 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C11 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C12 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C13 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C14 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C15 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C16 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C17 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C18 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C19 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XMO1C20 IB1 vcn no1 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 * IBT1 = Iref: 20 units
 XMOT1S1 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMOT1S2 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98

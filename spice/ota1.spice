@@ -2,7 +2,7 @@
 * Fully differential two-stage Miller amplifier: PMOS input pair on resistively degenerated NMOS
 * loads, NMOS common-source output stage with NMOS and PMOS cascodes, Miller capacitors with
 * nulling resistors, resistive-sense CMFB acting on part of the pair's tail.
-* OUTP - OUTN = A (INP - INN); A0 about 91 dB with R2 as the load.
+* OUTP - OUTN = A (INP - INN); A0 71 to 92 dB over the corners with R2 as the load (ota1_loop).
 *
 * Ports
 * INP, INN: the summing nodes (pin common mode + 13 mV: -60 to +75 mV, +-10 mV a side).
@@ -10,8 +10,8 @@
 * VCM: 0.9 V from bias, gate of the CMFB pair only (no DC current).
 * IBT: bias sinks Iref (5 uA) out of it, into a diode of two PMOS units: the port sits about
 *      1.19 V below VDD at tt (1.29 V at ss_cold, 1.10 V at ff_hot).
-* Current from VDD at tt: 35 uA (pair) + 2 x 22.5 uA (output legs) + 2.5 (CMFB) + 3 x 2.5 (bias
-*      branches) = 90 uA, plus the 5 uA of IBT that bias sinks.
+* Current from VDD at tt: 88.6 uA measured with the 5 uA of IBT that bias sinks (35 pair, 2 x 20
+*      output legs, 2.5 CMFB, 3 x 2.5 bias branches, 5 IBT diode).
 *
 * Sizes, and why
 * - Units: PMOS w 4 l 2 at 2.5 uA (0.18 V over threshold, 0.15 to 0.19 V of saturation voltage);
@@ -25,15 +25,22 @@
 *   about 14.6 pF on each summing node (Cgs 11.8 pF, Cgb 2.8 pF), which the loop bench includes.
 * - Loads: 7 degenerated units a side (17.5 uA). The 0.21 V across each unit's resistor cuts the
 *   MOS's noise current by (1 + gm R)^2 = 8; the loads then give 17 % of the op-amp's noise power.
-* - Output legs: 9 PMOS units (22.5 uA) against 1.2 x the integrator's peak current (17 uA,
-*   review F3); NMOS w 100 l 0.5 (gm/Id 22, gm 0.49 mS: the output pole on about 8 pF of C1 in
+* - Output legs: 8 PMOS units (20 uA; 18.2 uA measured at VCM + 0.125 V) against 1.2 x the
+*   integrator's peak current (17.2 uA with C1 = 40 pF and R2 = 105 kohm, review F3); NMOS w 100 l 0.5 (gm/Id 22, gm 0.49 mS: the output pole on about 8 pF of C1 in
 *   series with the summing node) under a w 40 l 0.5 cascode (gate vbn); PMOS cascode w 64 l 1.
-* - Compensation: 4.1 pF (two 32 um MIM units) with 6 kohm (w 1.41 l 25 res_high_po) a side, from
-*   the first-stage output to the opposite-phase output. The resistor's zero sits on the output
-*   pole; a larger one lifts the loop's high-frequency floor and erodes the gain margin.
+* - Compensation: 5.2 pF (two 36 um MIM units) with 4.1 kohm (w 1.41 l 17 res_high_po) a side, from
+*   the first-stage output to the opposite-phase output. With C1 = 40 pF the output pole is about
+*   gm5/(C1 in series with Csum) = 7 MHz; the zero of the resistor sits above it. A larger resistor
+*   lifts the loop's high-frequency floor (at ss_cold, where gm1 is 1.3 x, the crossover jumps to
+*   10 MHz at 4.1 pF / 6 kohm with 42 deg); a smaller Cc raises the crossover and loses the margin.
 * - CMFB: 2 x 370 kohm sense (w 0.35 l 400) with 0.3 pF across each; NMOS pair w 20 l 1 (weak
-*   inversion) on a 2.5 uA tail; its cmc diode is mirrored 1:2 into the tail (2.5 uA of 35 at
-*   balance, 0 to 5 uA): a CM loop of about 0.5 MHz, under the pair's source-node pole (4 MHz).
+*   inversion) on a 2.5 uA tail; its cmc diode drives 4 units of the tail (5 uA of 35 at balance,
+*   0 to 10 uA): a CM loop of 0.75 to 1 MHz, under the pair's source-node pole (4 MHz).
+* - Clamps on the first-stage outputs xn, xp (off in operation): a PMOS with its gate at VSS keeps
+*   them below about 1 V, an NMOS follower w 10 l 0.5 from vbn about 0.15 V under their level in
+*   operation (vbn - xn is 0.41 to 0.39 V at all corners, both track the NMOS threshold). Without them a start with
+*   the outputs at a rail drives the pair into triode (60 pF on the tail and xn, xp) or the output
+*   devices far off, and the CMFB's 5 uA took over 5 us to recover (the first start-up failure).
 .subckt ota1 VDD VSS INP INN OUTP OUTN VCM IBT
 
 * ---- bias ----
@@ -53,7 +60,7 @@ XMNC vbpc vbn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=
 XMPC vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- first stage ----
-* tail, fixed part: 13 PMOS units (32.5 uA); the CMFB adds 2 units at 1.25 uA each at balance
+* tail, fixed part: 12 PMOS units (30 uA); the CMFB adds 4 units at 1.25 uA each at balance
 XMT1 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,7 +73,6 @@ XMT9 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 XMT10 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT11 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT12 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT13 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair (see above)
 XM1 xn INP tail tail sky130_fd_pr__pfet_01v8 w=1000 l=4.0 nf=100 ad=145 as=145 pd=1029 ps=1029
 XM2 xp INN tail tail sky130_fd_pr__pfet_01v8 w=1000 l=4.0 nf=100 ad=145 as=145 pd=1029 ps=1029
@@ -99,8 +105,16 @@ XM4_6 xp vbn xm4_6s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 p
 XR4_6d xm4_6s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
 XM4_7 xp vbn xm4_7s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XR4_7d xm4_7s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
+* clamps: PMOS w 2 l 0.5 (gate VSS, conducts above about 1 V); NMOS follower w 10 l 0.5 from vbn:
+* holds xn, xp about 0.15 V under their level in operation, near M5's threshold, so a start with
+* the outputs at VSS leaves them there and not at 0.3 V (w 1 l 1: 0.35 V under, 34 to 375 mV of CM
+* error 5 us after release at ss_cold); w 20 leaks at ff_hot (A0 76 -> 67 dB), w 10 keeps 71 dB
+XKLP VSS VSS xn xn sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKLN VSS VSS xp xp sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKHP VDD vbn xn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKHN VDD vbn xp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ---- output stage: xn (the INP side) drives OUTP: INP up, xn down, OUTP up ----
+* ---- output stage (legs: 8 PMOS units, 20 uA a side): xn (the INP side) drives OUTP: INP up, xn down, OUTP up ----
 XM5P op1 xn VSS VSS sky130_fd_pr__nfet_01v8 w=100.0 l=0.5 nf=10 ad=29 as=29 pd=200.6 ps=200.6
 XM7P OUTP vbn op1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM9P OUTP vbpc op2 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.6 ps=128.6
@@ -112,7 +126,6 @@ XM11P_5 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 XM11P_6 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11P_7 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11P_8 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM11P_9 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5N on1 xp VSS VSS sky130_fd_pr__nfet_01v8 w=100.0 l=0.5 nf=10 ad=29 as=29 pd=200.6 ps=200.6
 XM7N OUTN vbn on1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM9N OUTN vbpc on2 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.6 ps=128.6
@@ -124,15 +137,14 @@ XM11N_5 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 XM11N_6 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11N_7 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11N_8 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM11N_9 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- Miller compensation: Cc with its nulling resistor, xn -> OUTP and xp -> OUTN ----
-XRCP xn kcp VSS sky130_fd_pr__res_high_po w=1.41 l=25.0
-XCCP1 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCCP2 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XRCN xp kcn VSS sky130_fd_pr__res_high_po w=1.41 l=25.0
-XCCN1 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCCN2 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRCP xn kcp VSS sky130_fd_pr__res_high_po w=1.41 l=17
+XCCP1 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCCP2 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XRCN xp kcn VSS sky130_fd_pr__res_high_po w=1.41 l=17
+XCCN1 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCCN2 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * ---- CMFB ----
 * sense: OUTP and OUTN to vcms
@@ -144,10 +156,12 @@ XCSN OUTN vcms sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMCT1 ct vbn2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMC1 cmc vcms ct VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC2 cmr VCM ct VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* PMOS unit diodes; cmc drives 2 units of the tail
+* PMOS unit diodes; cmc drives 4 units of the tail
 XMC3 cmc cmc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4 cmr cmr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTC1 tail cmc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTC2 tail cmc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTC3 tail cmc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTC4 tail cmc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends ota1

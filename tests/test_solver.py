@@ -67,8 +67,8 @@ def test_refit_for_one_pole_ota1_matches_the_target_ntf(result):
 
 
 def test_refit_follows_a_slower_ota1():
-    fast = solver.design(solver.Design(ota1=solver.OpAmp(70.0, 40e6, 5e-12)))
-    slow = solver.design(solver.Design(ota1=solver.OpAmp(70.0, 10e6, 5e-12)))
+    fast = solver.design(solver.Design(ota1=solver.OpAmp(85.0, 40e6, 14.6e-12)))
+    slow = solver.design(solver.Design(ota1=solver.OpAmp(85.0, 6e6, 14.6e-12)))
     # A slower OTA1 integrates less, so C1 must shrink to keep the loop gain.
     assert slow.values["c1"] < fast.values["c1"]
     assert slow.fit_error < 0.01 and fast.fit_error < 0.01
@@ -80,8 +80,9 @@ def test_swing_scaling_meets_the_planned_swings(result):
     peaks = [solver.simulate(loop, np.full(1500, level * 25e-3))[1:3] for level in (0.8, -0.8)]
     vo1 = max(p[0] for p in peaks)
     vo2 = max(p[1] for p in peaks)
-    assert 0.15 < vo1 < 0.3
-    assert 0.3 < vo2 < 0.6
+    design = solver.Design()
+    assert 0.8 * design.swing1 < vo1 < 1.1 * design.swing1
+    assert 0.6 * design.swing2 < vo2 < 1.1 * design.swing2
 
 
 def test_built_loop_converts_a_dc_input(result):
