@@ -80,3 +80,42 @@ Each design failure met on the way, with its cause and its fix. A figure names t
   signoff's `.spiceinit` sets `ngbehavior=hsa`. Hand runs use the same setting.
 - **ngspice control-language traps**: `vector(2)` is [0, 1], not zeros; `>` in `.control` is a
   redirection (use `gt`); vectors made after one analysis are not seen in the next (use `set`).
+
+## The input_noise row: attempts
+
+The row: at most 2.0 µVrms input-referred, 100 Hz to 10 kHz, at 85 °C, from `.noise` (an estimate:
+ngspice has no periodic noise analysis). Each attempt's figure is `signoff sim
+signoff/meret_shunt.toml noise --corner C --at temp=85`, tt / ss_cold / ff_hot; the split by block
+is read from the bench's per-device list.
+
+| attempt | what changed, and why | vn_uvrms (tt / ss_cold / ff_hot) |
+|---|---|---|
+| first cut | pair 4,000 µm² a device, degenerated loads; the bias fed DAC1 through an NMOS mirror into DAC1's own diode | 2.85 (tt); bias 1.98, OTA1 1.54, R1 1.06, DAC1 0.53, inmux 0.22 |
+| 1 | DAC1's sources made copies of the bias reference unit on its gate line, so the mirror, the IB1 sink and DAC1's diode no longer reach I1 | 2.23 / 2.33 / 2.13 (bias 1.01, DAC1 0.36) |
+| 2 | bias OTA: pair 80/0.15 to 640/0.18 (gm/Id 17 against 12.8 at 85 °C), load mirror and folding sinks longer, compensation 5 to 12.8 pF, same current | 2.13 / 2.24 / 2.01 (bias 0.76) |
+| 3 | reference and DAC units 32/16 to 40/20 (the kit's longest bin) for flicker; bias OTA tail 2 to 4 µA, pair 320/0.18, 20 pF | 2.10 / 2.21 / 1.99 (OTA1 1.63, R1 1.06, bias 0.67, DAC1 0.34, inmux 0.22) |
+| tried, not kept | an RC filter on the gate line to DAC1 (10 kΩ, 100 kΩ, 1 MΩ with 20 pF) | 2.12, 2.25, 2.82 at tt: the resistor's own noise lands on the gates in band |
+
+OTA1, R1 and the input switches alone come to 1.96 µV at tt, so the row can't be closed from the bias
+and DAC1. OTA1's part is the PMOS pair's flicker noise (4,000 µm² a device already puts 14.6 pF on
+each summing node, which sets the loop's crossover). The plan's answer to a row missed this way is
+the chopped first integrator, its first work after the specification is built; until then the row
+stays in signoff/pending with its best figure.
+
+## Second review, case 1: OTA1's distortion
+
+The case: with GBW = 2·f_int, the virtual ground moves by (Vin − D·25 mV)/3 through a pair near weak
+inversion (tanh(v/67 mV)), which averaged over the bitstream adds about 86 µV·(u − u³) at the input
+and a third harmonic near −67 dBc at −3 dBFS. Runs (scratch, not project benches):
+- OTA1's first stage with its outputs held at VCM, the differential input swept ±30 mV about the
+  summing nodes' 12.5 mV (tt): i = g·(v − c3·v³) per side, g = 149.8 µS and c3 = 24.0 /V² at 27 °C,
+  g = 130.8 µS and c3 = 17.7 /V² at 85 °C; 2.2 % compression at ±30 mV.
+- The whole modulator at tt, −20 mV (u = −0.8), 120 clocks, saving the summing nodes: the
+  differential summing-node voltage sits near 0.75 mV and spikes to ±10 to 19 mV at the DAC's edges
+  (34 mV peak to peak, 3.0 mV rms, time average of v³ = −6.4e-8 V³ after 12 µs).
+- Estimate: the input-referred error is c3·⟨v³⟩ = −1.5 µV at u = −0.8, so α·(u − u³) with
+  α ≈ 5.3 µV (3.9 µV at 85 °C, with its c3) against the case's 86 µV; at −3 dBFS the third harmonic is
+  α·A³/4 ≈ 0.47 µV on 17.7 mV: about −91 dBc at 27 °C and −94 dBc at 85 °C.
+The fix already in the circuit: integrator 1 scaled to 0.125 V (C1 doubled), as the case suggests.
+The estimate takes the DC curve for the fast spikes; the model still has to carry the measured curve
+(its pending row says so), and an SNDR from it replaces this estimate.
