@@ -10,13 +10,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all mod check test signoff params bench crossings
+.PHONY: all mod check test signoff params bench crossings blocks
 all: mod
 
 mod:
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/meret_shunt.toml mod_dc --corner tt | tee build/mod_dc.tt.log | grep -E "^\s*(mean|idd_ua)\b|^mod_dc|SIGNOFF|rror" || true
-	@grep -Eq "mean *=? *[-0-9.]" build/mod_dc.tt.log || { echo "make: the modulator gave no mean"; exit 1; }
+	$(SIGNOFF) sim signoff/meret_shunt.toml mod_dc --corner tt > build/mod_dc.tt.log 2>&1 || { cat build/mod_dc.tt.log; exit 1; }
+	@sed -n 's/^mod_dc tt: .*idd_ua=\([-0-9.e+]*\).*mean=\([-0-9.e+]*\).*/bitstream mean at +10 mV (ideal 0.4), tt: \2\nsupply current, tt: \1 uA/p' build/mod_dc.tt.log | grep . \
+	  || { cat build/mod_dc.tt.log; echo "make: the modulator gave no mean"; exit 1; }
 
 params:
 	cd python && $(PYTHON) -m meret.solver --out ../spice/params.spice $(SOLVER_ARGS)
@@ -40,3 +41,10 @@ check:
 
 bench:
 	$(SIGNOFF) sim signoff/meret_shunt.toml $(B) --corner $(or $(C),tt)
+
+# The specification's crossings (outside CI): each block's shortest bench at the crossing corners
+CROSSING_BENCHES := bias_loop bias_start blk_inmux ota1_loop ota1_start blk_dac1 ota2_loop blk_dac23 blk_comp blk_retime
+CROSSING_CORNERS := ff_hot_lowv,ss_cold_highv,ss_rclow,ff_rchigh
+crossings:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) | tee build/crossings.log

@@ -9,7 +9,21 @@
 * Loads: IB1 (the gate line) drives the real dac1, held at D = 1 (D at VDD, DB at 0 through 50 ohm),
 * its outputs at summing-node levels (OUTP 0 V, OUTN 50 mV); the other outputs into 4/4 PMOS diodes.
 * Figures: iref_ua (the reference unit's current), vsd_margin_mv (its Vsd over its Vdsat),
-* dac1_ratio (dac1's current into OUTP over Iref), ugf_hz, pm.
+* dac1_ratio (dac1's current into OUTP over Iref), iref_err_pct (iref_ua against the design value
+* VREF/2/(48 (R1 + Rsw)) of a one-unit replica here), ugf_hz, pm.
+* Operating point: ngspice finds the loop's DC op with difficulty (at ff_hot_lowv Newton and gmin
+* stepping fail even with the two capacitors removed), and its last resort, the transient op,
+* keeps the two 1 F capacitors: starting uncharged they held copy A's x near 0 V and copy B's IB1
+* near 0.25 V, a false state (iref_ua 18.9, no 0 dB crossing) that is no DC solution of the
+* circuit (KCL at x fails by 18.9 uA, carried by the 1 F capacitor; 18.9 uA in Rbias + Rrep would
+* put x above VDD). So: a .nodeset of x at VREF/2 (its value in the loop's state), with which
+* gmin stepping (source stepping at ff_hot_lowv) converges, no transient op, at all seven
+* corners; a first op with the capacitors at 1 fF (where
+* even the transient op is harmless), whose x and IB1 become the AC sources' DC values so that the
+* 1 F capacitors sit at 0 V in the loop's state; and a check on the second op (the AC analysis's
+* own): pm is given only if Iref is within 3 % of the replica's, the copies agree, x is at vmid and
+* IB1 is where the first op put it. A forced transient op (optran) still lands on the false state
+* at ff_hot_lowv, and the check then refuses it.
 .include ../spice/params.spice
 .include ../spice/bias.spice
 .include ../spice/dac1.spice
@@ -34,32 +48,62 @@ XL4 ibt1 ibt1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 XL5 ibt2 ibt2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends loads
 
-* copy A: x forced
+* copy A: x forced (VINA's dc value is set in the control block to the op's x)
 XA vdd 0 vref a1 a2 a3 a4 a5 avcm bias
 XLA vdd a1 a2 a3 a4 a5 loads
 VINA ina 0 dc 0 ac 1
 CINA ina xa.x 1
-* copy B: vg forced
+* copy B: vg forced (VINB's dc value is set in the control block to the op's IB1)
 XB vdd 0 vref b1 b2 b3 b4 b5 bvcm bias
 XLB vdd b1 b2 b3 b4 b5 loads
 VINB inb 0 dc 0 ac 1
 CINB inb b1 1
+.nodeset v(xa.x)={vref/2} v(xb.x)={vref/2}
+
+* design value of Iref: one R1 unit and one SWN copy (gate at VDD, at the ground end, as in
+* Rrep) at 1/48 of VREF/2, so Iref_design = VREF/2/(48 (R1 + Rsw)) at this corner
+VRQ rq 0 {vref/96}
+XRQ rq rq1 0 sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XMQ rq1 vdd 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
 
 .control
 set num_threads=1
+* step 1: the loop's state with the break capacitors negligible
+alter cina = 1e-15
+alter cinb = 1e-15
+op
+let vx0 = v(xa.x)
+let vg0 = v(b1)
+* step 2: the 1 F capacitors at 0 V in that state; this op is the AC analysis's own
+alter cina = 1
+alter cinb = 1
+alter vina dc = $&vx0
+alter vinb dc = $&vg0
 op
 let iref_ua = @m.xa.xmpr.msky130_fd_pr__pfet_01v8[id]*1e6
+let irefb_ua = @m.xb.xmpr.msky130_fd_pr__pfet_01v8[id]*1e6
+let idesign_ua = -i(vrq)*1e6
+let iref_err_pct = (iref_ua - idesign_ua)/idesign_ua*100
 let vsd = v(vdd) - v(xa.nr)
 let vdsat = @m.xa.xmpr.msky130_fd_pr__pfet_01v8[vdsat]
 let vsd_margin_mv = (vsd - vdsat)*1000
-let dac1_ratio = i(v.xla.vop)*1e6/iref_ua
-print iref_ua vsd_margin_mv dac1_ratio
-ac dec 40 1 1e9
-let t = -(v(a1)/v(xa.x))*(v(xb.x)/v(b1))
-let tdb = db(t)
-let tph = cph(t)*180/pi
-let tpm = 180 + tph
-meas ac ugf_hz when tdb=0 fall=last
-meas ac pm find tpm at=ugf_hz
+let dac1_ratio = i(v.xla.vop)*1e6/(iref_ua + 1e-9)
+print iref_ua vsd_margin_mv dac1_ratio iref_err_pct
+* the loop's state: Iref at its design value, both copies at it, IB1 where step 1 found it
+let okop = abs(iref_err_pct) lt 3
+let okop = okop and (abs(irefb_ua - iref_ua) lt 0.01*iref_ua)
+let okop = okop and (abs(v(a1) - v(b1)) lt 5e-3) and (abs(v(b1) - op1.vg0) lt 5e-3)
+let okop = okop and (abs(v(xa.x) - v(xa.vmid)) lt 5e-3)
+if okop
+  ac dec 40 1 1e9
+  let t = -(v(a1)/v(xa.x))*(v(xb.x)/v(b1))
+  let tdb = db(t)
+  let tph = cph(t)*180/pi
+  let tpm = 180 + tph
+  meas ac ugf_hz when tdb=0 fall=last
+  meas ac pm find tpm at=ugf_hz
+else
+  echo "bias_loop: the op is not the loop's state (iref_ua against the design value, copies, x against vmid): no pm"
+end
 .endc
 .end

@@ -58,6 +58,10 @@ CBS bs 0 20f
 + v(xdut.xretime.s)=0 v(xdut.xretime.sb)={vdd}
 .nodeset v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(xdut.o2p)=0.9 v(xdut.o2n)=0.9
 
+* trtol=1 (7 by default): the truncation-error control must resolve the retiming flip-flop's two
+* non-overlapping phases at each clock edge; with the default, steps of up to 1 ns across an edge
+* let a decision race through both latches in one step at ff_hot (design notes, "Benches and tools")
+.option trtol=1
 .tran 1n {tstop} 0 5n
 * constant vectors for the post script (python/meret/post_mean.py), which reads them from the log
 .csparam t_first={t_first_p}

@@ -2,10 +2,10 @@
 * resistive-sense CMFB. Sized to its load (design review F6), not as a tenth of OTA1.
 * Input CM = VCM = 0.9 V (OTA1's output CM through R2): an NMOS pair, since a PMOS pair has no
 * headroom there at 1.62 V. Output CM = VCM by the CMFB; linear to +-0.25 V a side.
-* Currents at tt (7.1 uA in all, ota2_loop): IBT reference diode 1.0 uA (sunk by bias), NMOS bias
-* leg 0.26, first-stage tail 0.5, CMFB tail 0.25, output legs 2 x 2.7 uA (each above 1.2 x the peak
-* current, 2.26 uA, that C2, R2, DAC2, DAC3 through R3, the sense resistor and the Miller capacitor
-* ask of it).
+* Currents at tt (about 9.3 uA in all): IBT reference diode 1.0 uA (sunk by bias), NMOS bias
+* leg 0.26, first-stage tail 0.5, CMFB tail 0.25, output legs 2 x 3.8 uA (each above 1.2 x the peak
+* current, 3.16 uA with integrator 1 at 0.125 V and R2 at 105 kohm, that C2, R2, DAC2, DAC3 through
+* R3, the sense resistor and the Miller capacitor ask of it: ota2_loop leg_need_ua).
 * Ports: VDD VSS; INP, INN the summing nodes (about 0.9 V); OUTP, OUTN (0.9 V +- 0.25 V);
 * VCM (0.9 V, gate only); IBT (bias sinks about 1 uA; sits 0.77 to 1.03 V below VDD, ff_hot to
 * ss_cold).
@@ -48,14 +48,15 @@ XM3B x1 cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58
 XM4B x2 cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- second stage ----
-* PMOS common source, 2.7 uA: w=16 l=0.35 holds |Vgs| near 1.0 V at ss_cold, so that x1, x2 stay
-* near 0.6 V and the input pair keeps its Vds at 1.62 V
-XM5 OUTP x1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XM6 OUTN x2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* sinks: ten 1 um fingers each (as the unit w=1 l=2), 2.7 uA at tt (2.5 to 2.9 over the corners):
-* above the 2.26 uA that ota2_loop reckons a leg must sink at its peak (1.2 x the peak)
-XM7 OUTP nb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XM8 OUTN nb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* PMOS common source, 3.8 uA: w=20 l=0.35 (five 4 um fingers, the current density of the first
+* cut's 16/0.35 at 2.7 uA within 12 %) holds |Vgs| near 1.0 V at ss_cold, so that x1, x2 stay near
+* 0.6 V and the input pair keeps its Vds at 1.62 V
+XM5 OUTP x1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XM6 OUTN x2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* sinks: fourteen 1 um fingers each (as the unit w=1 l=2), 3.8 uA at tt: above the 3.16 uA that
+* ota2_loop reckons a leg must sink at its peak (1.2 x the peak; ten fingers gave 2.64 to 2.76 uA)
+XM7 OUTP nb VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=14 ad=4.06 as=4.06 pd=28.6 ps=28.6
+XM8 OUTN nb VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=14 ad=4.06 as=4.06 pd=28.6 ps=28.6
 * Miller capacitors: 0.14 pF (8.4 um square MIM): GBW = gm1/(2 pi Cc) is 6.2 MHz loaded (the
 * DM loop crosses near 5.2 MHz, f_int2 = 1/(2 pi R2 C2) about 1 MHz); bottom plate on the output
 XCC1 x1 OUTP sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4

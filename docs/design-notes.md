@@ -36,6 +36,13 @@ Each design failure met on the way, with its cause and its fix. A figure names t
 - **Output cascodes in triode at a 0.4 V port** (vcn at 1.05 V). Fix: mncn resized to 1.2/10.
 - **No room for a PMOS cascode bias leg** with |Vth| ≈ 1.1 V. Fix: cascode gate at VSS, body at its
   source, L = 0.5.
+- **bias_loop gave no phase margin at ff_hot_lowv** (a crossing corner: ff, 1.62 V, 85 °C, R and C
+  low): gmin and source stepping failed and ngspice's transient-op fallback kept the two 1 F loop-break
+  capacitors uncharged, holding the forced node near 0 V (Iref read 18.9 µA, a state the circuit can't
+  reach: it would put that node above the supply). Fix, in the bench: a .nodeset of the forced node at
+  VREF/2; a two-step operating point (break capacitors at 1 fF, then back at 1 F with the AC sources'
+  DC values at that state); and the pm figure only when Iref is within 3 % of an in-deck replica's
+  VREF/2/(48 (R1 + Rsw)) and the two copies agree (iref_err_pct). pm 59.5° or more at all seven corners.
 - **The bias's noise in I1 was 1.75 µVrms input-referred** (tt, 85 °C, scratch .noise of bias
   alone), against 0.35 µVrms in review F7: the NMOS mirror that carried Iref to dac1's diode, at
   Vov ≈ 0.1 V to fit a port at 0.24 V at ss_cold. Fix (attempt 2 of the noise row): dac1's sources
@@ -68,6 +75,11 @@ Each design failure met on the way, with its cause and its fix. A figure names t
   (48·R2) keeps the summing nodes at VCM at the operating point.
 - **dac2/dac3 IB ports sat 1.17 V below VDD at ss_cold** with l = 2 units (long-L PMOS threshold).
   Fix: w = 2, l = 0.5 units (1.06 V).
+- **OTA2's output legs fell short once integrator 1 was scaled to 0.125 V** (R2 halved to 105 kΩ):
+  2.64 to 2.76 µA against the 3.16 µA that ota2_loop reckons (1.2 × the peak), found in the first
+  clean-clone CI run's logs. Fix: the sinks from ten to fourteen 1 µm fingers and the PMOS common
+  sources from 16/0.35 to 20/0.35 (five 4 µm fingers): legs 3.69 to 3.88 µA, pm_dm 99 to 105°,
+  pm_cm 70.6 to 71.1°, A0 65.6 to 68.0 dB, 9.2 to 9.5 µA in all (ota2_loop at tt, ss_cold, ff_hot).
 - **dac2's NMOS sink switches** take their gates from inverters inside dac2, so they too are both on
   while D and DB cross low, and the sink never sees both switches off.
 
@@ -76,6 +88,14 @@ Each design failure met on the way, with its cause and its fix. A figure names t
 - **ngspice evaluated `.meas ... param=` twice in a deck with a `.control` run**, the second time
   as "failed", so a later figure rested on a failed measure. Fix: mod_bench takes the constants as
   `.csparam` vectors and measures the supply current with `meas` inside `.control`.
+- **A bit changed at a rising clock edge in mod_dc at ff_hot** (the first CI run on a clean clone:
+  the post script refused a bit between the logic levels at 31.1 µs). In that run, BS, the
+  comparator's Q, retime's master and slave all changed within one 1 ns time step across the clock's
+  edge, so the decision passed both latches at once; the two phases come from a NOR pair that keeps
+  them apart, which a step longer than their gap can't see. Time steps across the clock edges were up
+  to 1.06 ns. Fix: mod_bench sets `.option trtol=1`: steps across the edges are then at most 0.52 ns,
+  and a rerun of the same case to 31.3 µs had no bit change at a rising edge (62 changes, all at the
+  falling edge), at 1.8 times the run time.
 - **Plain ngspice and signoff disagreed for devices with nf > 1** (ota2 leg 2.90 against 2.69 µA):
   signoff's `.spiceinit` sets `ngbehavior=hsa`. Hand runs use the same setting.
 - **ngspice control-language traps**: `vector(2)` is [0, 1], not zeros; `>` in `.control` is a
