@@ -36,9 +36,9 @@ ota1_loop: the first op-amp in its RC integrator loop, DM and CM loop gain broke
 .include ../spice/dac1.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* ota1's Miller capacitor a side (spice/ota1.spice, XCC*: two 36 um x 36 um MIM units) and CMFB sense
+* ota1's Miller capacitor a side (spice/ota1.spice, XCC*: two 38 um x 38 um MIM units) and CMFB sense
 * resistor (XRS*): for leg_need_ua only
-.param cc_ota1=5.2p rs_ota1=373k
+.param cc_ota1=5.8p rs_ota1=373k
 
 .param vdm=0 idm=0 icmi=0 vro=0 vcmac=0 a0ac=0
 VDD vdd 0 {vdd}

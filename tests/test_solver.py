@@ -67,8 +67,8 @@ def test_refit_for_one_pole_ota1_matches_the_target_ntf(result):
 
 
 def test_refit_follows_a_slower_ota1():
-    fast = solver.design(solver.Design(ota1=solver.OpAmp(85.0, 40e6, 14.6e-12)))
-    slow = solver.design(solver.Design(ota1=solver.OpAmp(85.0, 6e6, 14.6e-12)))
+    fast = solver.design(solver.Design(ota1=solver.OpAmp(80.0, 40e6, 14.6e-12)))
+    slow = solver.design(solver.Design(ota1=solver.OpAmp(80.0, 6e6, 14.6e-12)))
     # A slower OTA1 integrates less, so C1 must shrink to keep the loop gain.
     assert slow.values["c1"] < fast.values["c1"]
     assert slow.fit_error < 0.01 and fast.fit_error < 0.01

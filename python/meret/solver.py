@@ -229,8 +229,8 @@ class Design:
     k_ref: float = 0.5          # the bias forces k * VREF
     vref: float = 1.2
     n_bias: int = 48            # Rbias = N units of R1
-    ota1: OpAmp = dataclasses.field(default_factory=lambda: OpAmp(85.0, 9.2e6, 14.6e-12))
-    ota2: OpAmp = dataclasses.field(default_factory=lambda: OpAmp(66.0, 6.2e6, 0.05e-12))
+    ota1: OpAmp = dataclasses.field(default_factory=lambda: OpAmp(80.0, 8.3e6, 14.6e-12))
+    ota2: OpAmp = dataclasses.field(default_factory=lambda: OpAmp(67.0, 6.2e6, 0.05e-12))
 
 
 @dataclasses.dataclass
@@ -301,8 +301,8 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", type=pathlib.Path, help="write the .param file here")
-    parser.add_argument("--ota1", nargs=3, type=float, metavar=("A0_DB", "GBW_HZ", "CSUM_F"), default=(85.0, 9.2e6, 14.6e-12))
-    parser.add_argument("--ota2", nargs=3, type=float, metavar=("A0_DB", "GBW_HZ", "CSUM_F"), default=(66.0, 6.2e6, 0.05e-12))
+    parser.add_argument("--ota1", nargs=3, type=float, metavar=("A0_DB", "GBW_HZ", "CSUM_F"), default=(80.0, 8.3e6, 14.6e-12))
+    parser.add_argument("--ota2", nargs=3, type=float, metavar=("A0_DB", "GBW_HZ", "CSUM_F"), default=(67.0, 6.2e6, 0.05e-12))
     args = parser.parse_args(argv)
     result = design(Design(ota1=OpAmp(*args.ota1), ota2=OpAmp(*args.ota2)))
     v = result.values

@@ -63,7 +63,23 @@ Each design failure met on the way, with its cause and its fix. A figure names t
   checked at crossover against a copy with the CMFB gate cut.
 - **A diode-connected dac1 reference at 5 µA sat 1.42 V below VDD**, too low for the bias's sink at
   ss_cold. First fix: an NMOS follower; replaced when dac1 moved onto the reference's gate line.
-- **CMFB start from VSS at ss_cold left 34 mV at 5 µs** (ota1_start, first cut; limit 10 mV).
+- **CMFB start from VSS at ss_cold left 34 mV at 5 µs** (ota1_start, first cut; limit 10 mV; 375 mV
+  after the retune for C1 at 40 pF): during the hold the first-stage outputs sat on a w 1 l 1 low
+  clamp about 0.35 V under the output devices' threshold, and the CMFB's 2.5 µA a side could lift them
+  only slowly, so the output CM slewed past VCM. Fix: a w 10 l 0.5 follower clamp from vbn holding
+  them about 0.15 V under their operating level (7.7 mV at ss_cold).
+- **At the crossings** (`make crossings`), OTA1's pm_dm and pm_cm were 55.0° and 54.3° at ss_rclow
+  (ss, R and C low) and its CM start error 16.2 mV at ff_rchigh (ff, R and C high). Causes: the
+  MIM Miller capacitor is 11.5 % small at the cap-low corner while slow, cold transistors have about
+  1.3 times gm1, which pushed the crossovers up (ss with R high and C low gave 52°, R low and C high
+  64°); and the clamp followers took their gate from vbn, which carries the loads' resistor drop, so
+  at ff with R high they leaked 0.23 µA into the first-stage outputs: a static −14.5 mV CM error
+  reached from both rails (and A0 down to 61 dB there). Fixes: Cc 5.2 to 5.8 pF, CMFB sense
+  capacitors 0.3 to 0.58 pF; a bias line vbk for the clamps from a follower copy over a replica of the
+  output NMOS, with no resistor (5 to 20 nA of leakage at every corner, one 2.5 µA branch); two diode
+  units on vbn, whose 14 loads' gates kicked it by 44 mV at a start (+2.5 µA). pm_dm 61.1° and pm_cm
+  58.4° at worst, CM start 6.06 mV at worst, A0 70.8 dB or more, over all seven corners (ota1_loop,
+  ota1_start, at the three corners and the four crossings).
 
 ## ota2, dac2, dac3, comp, retime
 

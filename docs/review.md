@@ -12,6 +12,6 @@ corners, on the schematics (nothing is drawn yet).
 | F3: OTA1's current can't give both the output current and the noise | output legs ≥ 1.2 × the integrator's peak current, pair about 2,500 µm² a device, the summing node's capacitance a load in `ota1_loop`; total within 140 µA | `ota1_loop` prints `leg_ua` against `leg_need_ua` (18.25 / 17.22 µA at tt, 17.79 / 17.22 at ff_hot); `range_minus20mv` (−0.7983, −0.7968) and `idd_normal` (119.6 µA) in signoff run; `input_noise` at every corner | legs and current closed; noise open: 2.10 / 2.21 / 1.99 µVrms against 2.0 (pair 4,000 µm² a device; its flicker gives 1.63 µV); listed with its three attempts |
 | F4: OTA1 is barely faster than the integrator it builds | the solver holds each op-amp as a one-pole amplifier and sizes R1·C1 so that the loop built is the loop solved; GBW ≥ 2·f_int or integrator 1 scaled below 0.5 V; OTA1's input range to −60 mV; loop benches report the highest 0 dB crossing and give no figure without one | `tests/test_solver.py::test_refit_for_one_pole_ota1_matches_the_target_ntf` (refitted NTF within 3 % of ((z−1)/(z−1/3))² at every frequency, unrefitted misses by more than 20 %); `ota1_pm_dm`, `ota1_pm_cm`; `range_minus20mv` at vcm = −50 mV | closed for the solver and the rows; integrator 1 scaled to 0.125 V (C1 about 40 pF); the loop crosses at 2.43 f_int at tt and 1.93 at ff_hot (`ota1_loop` ugf_over_fint), listed (`ota1_crossover`) |
 | F5: a complementary DAC2 carrying I2 in each device doubles a2 | the solver emits I2 as the differential step; DAC2's source and sink each carry I2/2 | `tests/test_solver.py::test_dac2_current_is_the_differential_step_and_each_device_carries_half`; `blk_dac23` (differential step 1.019 µA, each device about 0.5 µA, at tt); `mod_dc`, `mod_range` means | closed |
-| F6: OTA2 at one-tenth of OTA1 can't drive its load | OTA2 sized to its load: legs ≥ 1.2 × its peak current, about 7 µA | `ota2_loop` prints `leg_ua` against `leg_need_ua` (2.69 / 2.26 µA at tt, first cut); `range_minus20mv` | closed |
+| F6: OTA2 at one-tenth of OTA1 can't drive its load | OTA2 sized to its load: legs ≥ 1.2 × its peak current, about 7 µA | `ota2_loop` prints `leg_ua` against `leg_need_ua` (3.76 / 3.16 µA at tt, 3.69 at ff_hot, after the legs were widened for R2 at 105 kΩ); `range_minus20mv` | closed |
 | F7: bias noise in I1 was not budgeted | DAC1 ≤ 0.25 µVrms and bias ≤ 0.35 µVrms input-referred; `input_noise` with the bias as transistors and the per-device list in the log | `noise` (bias as transistors, per-device list in its run folder) | open: bias 0.67 µV and DAC1 0.34 µV at tt, 85 °C (from 2.00 and 0.53 before DAC1 moved onto the reference's gate line); listed under `input_noise` |
 | Second review, case 1: OTA1's distortion breaks 73 dB SNDR and the linear model can't show it | give the model OTA1's measured large-signal curve; GBW ≥ 4·f_int, reached by scaling down integrator 1's swing | OTA1's first stage measured with its outputs held (scratch DC sweep, tt): i = g·(v − c3·v³) with c3 = 24.0 /V² at 27 °C and 17.7 /V² at 85 °C; the summing node's swing from a whole-modulator transient (scratch run, see design notes) | fixed in the circuit (integrator 1 scaled to 0.125 V: C1 doubled); the third-harmonic estimate is in the design notes; the model's rule is in its pending row (`model_sndr`); the loop crossover stays listed (`ota1_crossover`) |
