@@ -24,29 +24,32 @@ VREF ─► BIAS: OTA forces VREF/2 on 48 R1 units + 48 SWN replicas; DAC1's uni
 
 Every figure below is from transistors (the schematics in `spice/`, with junction areas and
 estimated wire loads; nothing is drawn or extracted yet), from one run of
-`signoff run signoff/meret_shunt.toml` (signoff 1.6c, 2026-12-23) at the corners tt (1.8 V, 27 °C),
+`signoff run signoff/meret_shunt.toml` in `.ci/run` on a clean clone (signoff 1.6c, 2026-12-23), at
+the corners tt (1.8 V, 27 °C),
 ss_cold (ss, 1.62 V, −40 °C, R and C high) and ff_hot (ff, 1.98 V, 85 °C, R and C low). Only
 SIGNOFF PASS is signed off; this run ends SIGNOFF OPEN, with the items of `signoff/pending` open.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| bitstream mean at +10 mV (ideal 0.4) | 0.38 to 0.42 | 0.3972 | 0.3983 | 0.3975 | met on the schematic; the row asks for the drawn core extracted (open) |
-| mean at −20 mV, input CM −50 / +50 mV (ideal −0.8) | −0.82 to −0.78 | −0.7983 / −0.7968 | | | met (tt only, as the row says) |
-| test-mode mean (ideal 0.500) | 0.48 to 0.52 | 0.4999 | 0.4943 | 0.5007 | met |
-| supply current, normal mode | ≤ 140 µA | 119.6 µA | | | met (tt only) |
-| OTA1 phase margin, DM / CM | ≥ 55° | 65.2 / 57.9 | 62.3 / 62.0 | 69.1 / 56.9 | met |
-| OTA1 CMFB start from the rails, CM error at 5 µs | ≤ 10 mV | 6.5 | 7.7 | 4.0 | met |
-| OTA2 phase margin, DM / CM | ≥ 55° | | 97.4 (worst) | 68.8 (worst CM) | met |
+| bitstream mean at +10 mV (ideal 0.4) | 0.38 to 0.42 | 0.3983 | 0.3975 | 0.3979 | met on the schematic; the row asks for the drawn core extracted (open) |
+| mean at −20 mV, input CM −50 mV / +50 mV (ideal −0.8) | −0.82 to −0.78 | −0.7981 / −0.7959 | | | met (tt only, as the row says) |
+| test-mode mean (ideal 0.500) | 0.48 to 0.52 | 0.4966 | 0.4936 | 0.5010 | met |
+| supply current, normal mode, at +10 mV | ≤ 140 µA | 126.4 µA | | | met (tt only, as the row says) |
+| OTA1 in its RC loop: phase margin DM / CM | ≥ 55° | 70.7 / 61.1 | 68.3 / 65.6 | 74.1 / 58.4 | met |
+| OTA1 CMFB start from each rail: CM error at 5 µs (worse start) | ≤ 10 mV | 0.22 | 2.71 | 2.89 | met |
+| OTA2 in its RC loop: phase margin DM / CM | ≥ 55° | 101.4 / 70.6 | 99.1 / 71.1 | 105.3 / 70.6 | met |
 | bias loop phase margin | ≥ 55° | 64.3 | 59.9 | 65.5 | met |
-| bias start-up, current error 20 µs after a 10 µs ramp | ≤ 1 % | 0.0005 % | 0.0010 % | 0.00001 % | met |
-| input noise 100 Hz–10 kHz at 85 °C, an estimate from .noise | ≤ 2.0 µVrms | 2.10 | 2.21 | 1.99 | missed (open) |
-| offset before trim, σ of 30 mismatch samples (tt) | ≤ 2 mV (stretch 1 mV) | 0.132 mV | | | met, and the stretch row |
-| model SNDR at −3 dBFS, 1 kHz, 85 °C | ≥ 73 dB | | | | not built (open) |
-| model against transistors, +10 mV mean | ≤ 0.01 | | | | not built (open) |
-| decimator bench, reset, route, slack | 0 / 0 / 0 / ≥ 0 | | | | not built (open) |
+| bias start-up: current error 20 µs after a 10 µs ramp | ≤ 1 % | 0.0005 % | 0.0010 % | 0.00001 % | met |
+| input noise 100 Hz–10 kHz at 85 °C, DACs held: an estimate from .noise | ≤ 2.0 µVrms | 2.10 | 2.21 | 1.98 | missed at tt and ss_cold (open) |
+| offset before trim: σ of 30 mismatch samples, tt | ≤ 2 mV (stretch 1 mV) | 0.212 mV | | | met, and the stretch row |
+| model SNDR at −3 dBFS, 1 kHz, 85 °C | ≥ 73 dB (stretch 77) | | | | not built (open) |
+| model against transistors: +10 mV mean | ≤ 0.01 | | | | not built (open) |
+| decimator: bench failures, reset unknowns, routing violations, setup and hold slack | 0, 0, 0, ≥ 0, ≥ 0 | | | | not built (open) |
 
-One whole-modulator transient (320 clocks after 8 µs of start-up, one thread) takes about 2 minutes;
-the whole `signoff run` took 2 min 16 s on 8 cores.
+One whole-modulator transient (320 clocks after 8 µs of start-up, one thread) took 4 min 55 s at tt
+in that run, with eight such transients side by side on 8 cores (the plan allows 6 minutes); the
+whole of CI (`.ci/run` on a clean
+clone: the virtual environment, the tests and `signoff run` on 8 cores) took 6 min 14 s.
 
 ## Set-up and use
 

@@ -155,3 +155,19 @@ and a third harmonic near −67 dBc at −3 dBFS. Runs (scratch, not project ben
 The fix already in the circuit: integrator 1 scaled to 0.125 V (C1 doubled), as the case suggests.
 The estimate takes the DC curve for the fast spikes; the model still has to carry the measured curve
 (its pending row says so), and an SNDR from it replaces this estimate.
+
+## The crossings
+
+`make crossings` (signoff sim on `signoff/crossings/crossings.toml`, outside CI) ran each block's
+shortest bench at four corners beyond the signed-off three: ff_hot_lowv (ff, 1.62 V, 85 °C, R and C
+low), ss_cold_highv (ss, 1.98 V, −40 °C, R and C high), ss_rclow (ss, 1.62 V, −40 °C, R and C low)
+and ff_rchigh (ff, 1.98 V, 85 °C, R and C high). The first run found OTA1's phase margins and CMFB
+start, and the bias loop bench's operating point, missing (mended above). The last run, on the
+committed circuits, met every row there: ota1_pm_dm 61.3° and ota1_pm_cm 58.4° at worst (ss_rclow),
+ota1_cmfb_start 6.06 mV at worst (ff_rchigh), ota2_pm_dm 98.2°, ota2_pm_cm 69.8°, bias_pm 59.5°
+(ss_rclow), bias_start 0.0006 % at worst; blk_comp decided ±1 mV right at all four (delay 0.77 to
+1.62 ns); blk_retime had no error (delay 1.10 to 2.73 ns); blk_inmux's ideal test-mode mean 0.4957
+to 0.5037; blk_dac23's DAC2 step 0.960 to 1.063 µA. One figure moved more than elsewhere: DAC1's
+I1/Iref is 2.031 to 2.035 at ff_hot_lowv (2.0002 at the other six corners), a 1.7 % full-scale error
+there (about 0.007 on the +10 mV mean, inside the row's ±0.02); the whole modulator was not run at
+the crossings.
