@@ -8,7 +8,8 @@ noise: input-referred noise of the first integrator, 100 Hz to 10 kHz, DAC1 held
 * mode), R1 (one unit a side), C1 (four MIM units a side), ota1, dac1, and bias as transistors
 * (its noise in I1 is part of the row, review F7), with VREF from 10 ohm and 10 pF. R2 runs from
 * OTA1's outputs into a virtual ground at VCM (OTA2's summing node). bias's other outputs load into
-* their consumers: dac2 and dac3 (held, outputs at VCM) and a copy of ota2's reference diode.
+* their consumers: dac2 and dac3 (held, outputs at VCM) and one 2/0.5 PMOS diode standing in for
+* ota2's reference (ota2's has eight such units; IBT2's sink does not reach I1).
 *
 * Null: a bench servo (test equipment, not the IP): a VCVS from OTA1's differential output drives
 * the differential input through a 1e9 s low-pass, so the operating point has the input at V1 and
@@ -73,7 +74,7 @@ XDAC1 vdd 0 d db sn1 sp1 ib1 dac1
 VG2 vg2 0 {0.75*vref}
 XR2P o1n vg2 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 XR2N o1p vg2 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
-* bias's other consumers: dac2 and dac3 held at D = 1 into VCM, ota2's reference diode
+* bias's other consumers: dac2 and dac3 held at D = 1 into VCM; one unit of ota2's reference diode
 XDAC2 vdd 0 d db vg2 vg2 ib2 dac2
 XDAC3 vdd 0 d db vg2 vg2 ib3 dac3
 XLD2 ibt2 ibt2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -6,8 +6,7 @@ ota1_loop: the first op-amp in its RC integrator loop, DM and CM loop gain broke
 * capacitance: a symmetric operating point; an integrator with a held DAC has none), R2 from each
 * output to OTA2's summing node (a virtual ground at VCM), and the routed-wire estimates of
 * spice/modulator.spice. Bias
-* stands in as an ideal sink of Iref at IBT, a copy of its reference leg on DAC1's gate line IB1,
-* and a source at VCM.
+* is the real block (IB1 to DAC1, IBT1 to ota1); VCM comes from a source.
 *
 * DM: the loop is broken between each op-amp output (o1p_a, o1n_a) and its load (o1p, o1n) by a
 * voltage injection (VTP, VTN) and a current injection (ITP, ITN), run in turn, the two sides in
@@ -29,9 +28,11 @@ ota1_loop: the first op-amp in its RC integrator loop, DM and CM loop gain broke
 * with R2 and its own CMFB sense as loads, from a third ota1 in open loop: XA0), fint_mhz (1/(2 pi R1 C1)), ugf_over_fint,
 * leg_ua (an output leg's current, measured: the current that a leg sources into an output held at
 * VCM + 0.125 V while the input overdrives it, on a second ota1; the legs are alike) and leg_need_ua (1.2 x the
-* integrator's peak current: C1's current at full scale, input I1/2 plus DAC I1/2, plus the Miller
+* integrator's peak current: C1's current at full scale, input I1/2 plus DAC I1/2 (I1 measured on
+* DAC1's supply: it follows 1/R over the corners, as the legs' bias from IBT1 does), plus the Miller
 * capacitors' share of it and the R2 and CMFB-sense currents at 0.25 V a side; review F3).
 .include ../spice/params.spice
+.include ../spice/bias.spice
 .include ../spice/ota1.spice
 .include ../spice/dac1.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -43,13 +44,20 @@ ota1_loop: the first op-amp in its RC integrator loop, DM and CM loop gain broke
 .param vdm=0 idm=0 icmi=0 vro=0 vcmac=0 a0ac=0
 VDD vdd 0 {vdd}
 VCMS vcm 0 {0.75*vref}
-IBT ibt 0 {i1/2}
-* DAC1's gate line IB1: a stand-in for bias's reference leg (spice/bias.spice: the unit mpr 32/16
-* under its cascode mprc 16/0.5, gate at VSS), diode-connected through the cascode and fed Iref by
-* an ideal sink, so that each DAC1 unit (a copy of mpr) carries Iref at mpr's Vsd
-XMPR nr ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=16 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPRC ib1 0 nr nr sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-IB1 ib1 0 {i1/2}
+* Bias as transistors (spice/bias.spice): its gate line IB1 drives DAC1's units, and its sink IBT1
+* feeds ota1's reference, so Iref follows 1/R over the corners as in the modulator; VREF from 10 ohm
+* with 10 pF. Its other sinks load into small PMOS diodes, as their consumers would. VCM from a
+* source (the bias's own VCM, 110 kohm, is left on its decoupling capacitor).
+VREFS vref_src 0 {vref}
+RREF vref_src vref 10
+CREF vref 0 10p
+XBIAS vdd 0 vref ib1 ib2 ib3 ibt1 ibt2b vcmb bias
+.nodeset v(xbias.x)={vref/2} v(ib1)={vdd-1.3}
+* ammeter on ota1's reference current (VIBT), which F sources copy to the replica op-amps below
+VIBT ibt ibt1 0
+XL2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL5 ibt2b ibt2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * shunt source, 10 ohm a side, common mode 0 V
 VS src 0 0
@@ -67,7 +75,9 @@ XC1N3 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 XC1N4 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 XOTA vdd 0 sp1 sn1 o1p_a o1n_a vcm ibt ota1
 * DAC1 with both switches on (D = DB = 0): I1/2 and an on-switch on each summing node
-XDAC vdd 0 0 0 sn1 sp1 ib1 dac1
+* DAC1's supply through an ammeter: its VDD carries I1 and nothing else (leg_need_ua)
+VIDAC vdd vddac 0
+XDAC vddac 0 0 0 sn1 sp1 ib1 dac1
 * R2 into OTA2's summing nodes, a virtual ground at VCM
 XR2P o1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 XR2N o1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
@@ -86,7 +96,7 @@ ITN 0 o1n_a dc 0 ac {-idm+icmi}
 * replica for the CMFB transadmittance: inputs and outputs held at the main loop's operating point
 * (copied by VCVS: bench equipment), VCM input driven
 XREP vdd 0 rp rn rop ron vcmr ibtr ota1
-IBTR ibtr 0 {i1/2}
+FBTR ibtr 0 VIBT 1
 ERP rp 0 sp1 0 1
 ERN rn 0 sn1 0 1
 EROP rop1 0 o1p_a 0 1
@@ -97,7 +107,7 @@ VCMR vcmr 0 dc {0.75*vref} ac {vcmac}
 
 * open-loop ota1 for A0: inputs at the summing nodes' operating point plus a DM signal, R2 loads
 XA0 vdd 0 ap an aop aon vcm ibta ota1
-IBTA ibta 0 {i1/2}
+FBTA ibta 0 VIBT 1
 EAP ap1 0 sp1 0 1
 VAP ap ap1 dc 0 ac {a0ac/2}
 EAN an1 0 sn1 0 1
@@ -108,7 +118,7 @@ XR2AN aon vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 * second ota1 for the leg current: input overdriven by 60 mV, OUTP held at VCM + 0.125 V; the OUTP
 * side's NMOS is then off and its PMOS leg's whole current flows into VLOP (OUTN is left to fall)
 XLEG vdd 0 lp ln lop lon vcm ibt2 ota1
-IBT2 ibt2 0 {i1/2}
+FBT2 ibt2 0 VIBT 1
 VLP lp 0 0.043
 VLN ln 0 -0.017
 VLOP lop 0 {0.75*vref+0.125}
@@ -117,7 +127,6 @@ VLOP lop 0 {0.75*vref+0.125}
 VPR1 p_r1 0 {r1}
 VPC1 p_c1 0 {c1}
 VPR2 p_r2 0 {r2}
-VPI1 p_i1 0 {i1}
 VPCC p_cc 0 {cc_ota1}
 VPRS p_rs 0 {rs_ota1}
 
@@ -132,7 +141,9 @@ let leg = i(VLOP)*1e6
 set legs = "$&leg"
 let fint = 1/(2*pi*v(p_r1)*v(p_c1))/1e6
 set fints = "$&fint"
-let ineed = 1.2*(v(p_i1)*(1 + v(p_cc)/v(p_c1)) + 0.25/v(p_r2) + 0.25/v(p_rs))*1e6
+* I1 as the bias gives it at this corner (it follows 1/R, as the legs' bias does), the rest nominal
+let i1_op = i(VIDAC)
+let ineed = 1.2*(i1_op*(1 + v(p_cc)/v(p_c1)) + 0.25/v(p_r2) + 0.25/v(p_rs))*1e6
 set ineeds = "$&ineed"
 
 * ---- DM: voltage injection, then current injection (Tian) ----

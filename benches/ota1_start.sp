@@ -1,13 +1,13 @@
 ota1_start: the first op-amp's CMFB started with both outputs at a rail, then released
 * What the bench stands for: ota1 in its integrator (R1 a side to a 0 V source through 10 ohm, C1
 * four MIM units a side, DAC1 with both switches on for a symmetric current into the summing nodes,
-* R2 into a virtual ground at VCM, the wire estimates of spice/modulator.spice). Bias stands in as
-* an ideal sink of Iref at IBT, a copy of its reference leg on DAC1's gate line IB1, and a source
-* at VCM.
+* R2 into a virtual ground at VCM, the wire estimates of spice/modulator.spice). Bias is the real
+* block (IB1 to DAC1, IBT1 to ota1); VCM comes from a source.
 * Both outputs are held at a rail by bench switches (10 ohm on) until trel, then released. Run 1:
 * VDD; run 2: VSS. Figure: cm_err_mv = |output CM - VCM| 5 us after release, in mV, once for each
 * start (a CMFB that sticks at a rail gives hundreds of mV).
 .include ../spice/params.spice
+.include ../spice/bias.spice
 .include ../spice/ota1.spice
 .include ../spice/dac1.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -15,13 +15,18 @@ ota1_start: the first op-amp's CMFB started with both outputs at a rail, then re
 .param rail=1 trel=2u
 VDD vdd 0 {vdd}
 VCMS vcm 0 {0.75*vref}
-IBT ibt 0 {i1/2}
-* DAC1's gate line IB1: a stand-in for bias's reference leg (spice/bias.spice: the unit mpr 32/16
-* under its cascode mprc 16/0.5, gate at VSS), diode-connected through the cascode and fed Iref by
-* an ideal sink, so that each DAC1 unit (a copy of mpr) carries Iref at mpr's Vsd
-XMPR nr ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=16 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPRC ib1 0 nr nr sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-IB1 ib1 0 {i1/2}
+* Bias as transistors (spice/bias.spice): its gate line IB1 drives DAC1's units, and its sink IBT1
+* feeds ota1's reference, so Iref follows 1/R over the corners as in the modulator; VREF from 10 ohm
+* with 10 pF. Its other sinks load into small PMOS diodes, as their consumers would. VCM from a
+* source (the bias's own VCM, 110 kohm, is left on its decoupling capacitor).
+VREFS vref_src 0 {vref}
+RREF vref_src vref 10
+CREF vref 0 10p
+XBIAS vdd 0 vref ib1 ib2 ib3 ibt ibt2b vcmb bias
+.nodeset v(xbias.x)={vref/2} v(ib1)={vdd-1.3}
+XL2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL5 ibt2b ibt2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 VS src 0 0
 RSP src mp 10

@@ -137,3 +137,18 @@ def test_planted_swapped_dac_delay_is_caught(tmp_path):
                          cwd=tmp_path)
     assert run.returncode == 1, run.stdout[-2000:]
     assert "1 failed" in run.stdout
+
+
+def test_every_integrator_1_netlist_has_the_solvers_c1_units():
+    """C1 is C1_UNITS MIM units a side of side c1_w: the top and each bench that builds integrator 1
+    must instantiate that many a side, or its C1 is not the solver's."""
+    import re
+    files = [ROOT / "spice" / "modulator.spice"] + sorted((ROOT / "benches").glob("*.sp"))
+    users = 0
+    for path in files:
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
+        units = [line for line in lines if re.search(r"sky130_fd_pr__cap_mim_m3_1\s+w=\{c1_w\}", line)]
+        if units:
+            users += 1
+            assert len(units) == 2 * solver.C1_UNITS, f"{path.name}: {len(units)} C1 units, not {2 * solver.C1_UNITS}"
+    assert users >= 5

@@ -79,7 +79,8 @@ Each design failure met on the way, with its cause and its fix. A figure names t
   output NMOS, with no resistor (5 to 20 nA of leakage at every corner, one 2.5 µA branch); two diode
   units on vbn, whose 14 loads' gates kicked it by 44 mV at a start (+2.5 µA). pm_dm 61.1° and pm_cm
   58.4° at worst, CM start 6.06 mV at worst, A0 70.8 dB or more, over all seven corners (ota1_loop,
-  ota1_start, at the three corners and the four crossings).
+  ota1_start, at the three corners and the four crossings, with the benches' ideal bias sinks of
+  then; on the real bias, below).
 
 ## ota2, dac2, dac3, comp, retime
 
@@ -163,11 +164,25 @@ shortest bench at four corners beyond the signed-off three: ff_hot_lowv (ff, 1.6
 low), ss_cold_highv (ss, 1.98 V, −40 °C, R and C high), ss_rclow (ss, 1.62 V, −40 °C, R and C low)
 and ff_rchigh (ff, 1.98 V, 85 °C, R and C high). The first run found OTA1's phase margins and CMFB
 start, and the bias loop bench's operating point, missing (mended above). The last run, on the
-committed circuits, met every row there: ota1_pm_dm 61.3° and ota1_pm_cm 58.4° at worst (ss_rclow),
-ota1_cmfb_start 6.06 mV at worst (ff_rchigh), ota2_pm_dm 98.2°, ota2_pm_cm 69.8°, bias_pm 59.5°
+committed circuits, met every row there: ota1_pm_dm 58.9° and ota1_pm_cm 60.3° at worst (ss_rclow; ota1_loop on
+the real bias, ff_hot_lowv not trusted, below), ota1_cmfb_start 3.67 mV at worst (ss_rclow), ota2_pm_dm 98.2°, ota2_pm_cm 69.8°, bias_pm 59.5°
 (ss_rclow), bias_start 0.0006 % at worst; blk_comp decided ±1 mV right at all four (delay 0.77 to
 1.62 ns); blk_retime had no error (delay 1.10 to 2.73 ns); blk_inmux's ideal test-mode mean 0.4957
-to 0.5037; blk_dac23's DAC2 step 0.960 to 1.063 µA. One figure moved more than elsewhere: DAC1's
-I1/Iref is 2.031 to 2.035 at ff_hot_lowv (2.0002 at the other six corners), a 1.7 % full-scale error
-there (about 0.007 on the +10 mV mean, inside the row's ±0.02); the whole modulator was not run at
-the crossings.
+to 0.5037; blk_dac23's DAC2 step 0.960 to 1.063 µA. blk_dac1 read an I1/Iref of 2.031 to 2.035 at ff_hot_lowv (2.0002 at
+the other six corners), but its operating point there fell back to ngspice's transient op (as
+ota1_loop's does at that corner since it runs on the real bias, below): the figure is not trusted,
+and the bias's operating point at ff_hot_lowv stays open (signoff/pending). The whole modulator
+was not run at the crossings.
+
+- **ota1_loop and ota1_start stood in for the bias with ideal 5 µA sinks and a copy of its
+  reference leg that had gone stale** (32/16 under 16/0.5, when the bias's unit had become 40/20
+  under 8/0.5), found at the review of the whole change. Fix: both benches run on the real bias
+  (IB1 to DAC1, IBT1 to ota1; ota1_loop's replica op-amps take IBT1's current through F sources),
+  and leg_need_ua takes I1 as measured on DAC1's supply, since I1 and the legs' bias both follow
+  1/R. With Iref following R, the legs' margin over 1.2 x the peak current is thin: 17.40 against
+  16.89 µA at tt, 15.84 against 15.80 at ss_cold, 19.40 against 18.43 at ff_hot, and at the crossing
+  ff_rchigh 14.73 against 14.89 µA, a 1 % miss (listed); the ideal 5 µA sink had hidden it. The
+  phase margins moved little (pm_dm 71.4, 69.4, 72.2°; pm_cm 60.6, 64.0, 59.5° at tt, ss_cold,
+  ff_hot). At ff_hot_lowv ota1_loop's operating point falls back to the transient op (summing-node
+  CM 6.7 mV, half the current), even with .nodeset on the bias's forced node and gate line; its
+  figures there are not trusted (listed). ota1_start converges at all seven corners (3.67 mV worst).
