@@ -26,7 +26,8 @@
 *   m = [48*(1+eps)*Rm/(T+Rm+Rb) + (Z_AA - Z_CC)/(2 Ru)] / [1 + eps + (Z_AA+Z_CC)/(2 Ru) - Z_AC/Ru]
 *     = [48*1.0402*0.020134 - 0.00014] / [1.0402 + 1.45484 - 0.48490] = 1.00514/2.01014 = 0.5000
 *   Only eps is not a ratio of units; over eps = 0.035 to 0.045, m = 0.4989 to 0.5011.
-* Mode changes settle in well under a microsecond (64 clocks are 9.8 us).
+* Mode changes: argued, not simulated: the TEST inverters and the divider's RC (kohms on pF) should
+* settle in well under a microsecond, against the 64 settling clocks (9.8 us).
 *
 * Ports: VDD VSS VREF (1.2 V) TEST (0/VDD logic) INP INN (pins, -50 to +50 mV CM, +-20 mV
 * differential) OUTP OUTN (to R1, carrying DAC1's common-mode current, about 5 uA a side).

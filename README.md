@@ -35,8 +35,8 @@ SIGNOFF PASS is signed off; this run ends SIGNOFF OPEN, with the items of `signo
 | mean at −20 mV, input CM −50 mV / +50 mV (ideal −0.8) | −0.82 to −0.78 | −0.7981 / −0.7959 | | | met (tt only, as the row says) |
 | test-mode mean (ideal 0.500) | 0.48 to 0.52 | 0.4966 | 0.4936 | 0.5010 | met |
 | supply current, normal mode, at +10 mV | ≤ 140 µA | 126.4 µA | | | met (tt only, as the row says) |
-| OTA1 in its RC loop: phase margin DM / CM | ≥ 55° | 70.7 / 61.1 | 68.3 / 65.6 | 74.1 / 58.4 | met |
-| OTA1 CMFB start from each rail: CM error at 5 µs (worse start) | ≤ 10 mV | 0.22 | 2.71 | 2.89 | met |
+| OTA1 in its RC loop: phase margin DM / CM | ≥ 55° | 71.4 / 60.6 | 69.4 / 64.0 | 72.2 / 59.5 | met |
+| OTA1 CMFB start from each rail: CM error at 5 µs (worse start) | ≤ 10 mV | 0.15 | 2.93 | 3.29 | met |
 | OTA2 in its RC loop: phase margin DM / CM | ≥ 55° | 101.4 / 70.6 | 99.1 / 71.1 | 105.3 / 70.6 | met |
 | bias loop phase margin | ≥ 55° | 64.3 | 59.9 | 65.5 | met |
 | bias start-up: current error 20 µs after a 10 µs ramp | ≤ 1 % | 0.0005 % | 0.0010 % | 0.00001 % | met |
@@ -46,10 +46,10 @@ SIGNOFF PASS is signed off; this run ends SIGNOFF OPEN, with the items of `signo
 | model against transistors: +10 mV mean | ≤ 0.01 | | | | not built (open) |
 | decimator: bench failures, reset unknowns, routing violations, setup and hold slack | 0, 0, 0, ≥ 0, ≥ 0 | | | | not built (open) |
 
-One whole-modulator transient (320 clocks after 8 µs of start-up, one thread) took 4 min 55 s at tt
+One whole-modulator transient (320 clocks after 8 µs of start-up, one thread) took 4 min 34 s at tt
 in that run, with eight such transients side by side on 8 cores (the plan allows 6 minutes); the
-whole of CI (`.ci/run` on a clean
-clone: the virtual environment, the tests and `signoff run` on 8 cores) took 6 min 14 s.
+whole of CI (`.ci/run` on a clean clone: the virtual environment, the tests and `signoff run` on 8
+cores) took 5 min 45 s.
 
 ## Set-up and use
 
