@@ -27,38 +27,38 @@
 .include ../spice/params.spice
 .include ../spice/bias.spice
 .include ../spice/dac1.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vref=1.2
 .option reltol=1e-4
 
 VDD vdd 0 {vdd}
 VREF vref 0 {vref}
 
-.subckt loads VDD ib1 ib2 ib3 ibt1 ibt2
+.subckt loads VDD ib1 ib2 ib3 ibt1 ibt2 ibc ref
 * dac1 at D = 1; D, DB through 50 ohm, outputs held at summing-node levels (VOP is the ammeter)
 VDS ds 0 {vdd}
 RD ds d 50
 RDB 0 db 50
 VOP op 0 0
 VON on 0 0.05
-XD1 VDD 0 d db op on ib1 dac1
+XD1 VDD 0 d db op on ib1 ref dac1
 XL2 ib2 ib2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 ib3 ib3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL4 ibt1 ibt1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL5 ibt2 ibt2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL6 ibc ibc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends loads
 
 * copy A: x forced (VINA's dc value is set in the control block to the op's x)
-XA vdd 0 vref a1 a2 a3 a4 a5 avcm bias
-XLA vdd a1 a2 a3 a4 a5 loads
+XA vdd 0 vref ar a1 a2 a3 a4 a5 a6 avcm bias
+XLA vdd a1 a2 a3 a4 a5 a6 ar loads
 VINA ina 0 dc 0 ac 1
-CINA ina xa.x 1
+CINA ina ar 1
 * copy B: vg forced (VINB's dc value is set in the control block to the op's IB1)
-XB vdd 0 vref b1 b2 b3 b4 b5 bvcm bias
-XLB vdd b1 b2 b3 b4 b5 loads
+XB vdd 0 vref br b1 b2 b3 b4 b5 b6 bvcm bias
+XLB vdd b1 b2 b3 b4 b5 b6 br loads
 VINB inb 0 dc 0 ac 1
 CINB inb b1 1
-.nodeset v(xa.x)={vref/2} v(xb.x)={vref/2}
+.nodeset v(ar)={vref/2} v(br)={vref/2}
 
 * design value of Iref: one R1 unit and one SWN copy (gate at VDD, at the ground end, as in
 * Rrep) at 1/48 of VREF/2, so Iref_design = VREF/2/(48 (R1 + Rsw)) at this corner
@@ -72,7 +72,7 @@ set num_threads=1
 alter cina = 1e-15
 alter cinb = 1e-15
 op
-let vx0 = v(xa.x)
+let vx0 = v(ar)
 let vg0 = v(b1)
 * step 2: the 1 F capacitors at 0 V in that state; this op is the AC analysis's own
 alter cina = 1
@@ -80,12 +80,12 @@ alter cinb = 1
 alter vina dc = $&vx0
 alter vinb dc = $&vg0
 op
-let iref_ua = @m.xa.xmpr.msky130_fd_pr__pfet_01v8[id]*1e6
-let irefb_ua = @m.xb.xmpr.msky130_fd_pr__pfet_01v8[id]*1e6
+let iref_ua = @m.xla.xd1.xmpr.msky130_fd_pr__pfet_01v8[id]*1e6
+let irefb_ua = @m.xlb.xd1.xmpr.msky130_fd_pr__pfet_01v8[id]*1e6
 let idesign_ua = -i(vrq)*1e6
 let iref_err_pct = (iref_ua - idesign_ua)/idesign_ua*100
-let vsd = v(vdd) - v(xa.nr)
-let vdsat = @m.xa.xmpr.msky130_fd_pr__pfet_01v8[vdsat]
+let vsd = v(vdd) - v(xla.xd1.nr)
+let vdsat = @m.xla.xd1.xmpr.msky130_fd_pr__pfet_01v8[vdsat]
 let vsd_margin_mv = (vsd - vdsat)*1000
 let dac1_ratio = i(v.xla.vop)*1e6/(iref_ua + 1e-9)
 print iref_ua vsd_margin_mv dac1_ratio iref_err_pct
@@ -93,10 +93,10 @@ print iref_ua vsd_margin_mv dac1_ratio iref_err_pct
 let okop = abs(iref_err_pct) lt 3
 let okop = okop and (abs(irefb_ua - iref_ua) lt 0.01*iref_ua)
 let okop = okop and (abs(v(a1) - v(b1)) lt 5e-3) and (abs(v(b1) - op1.vg0) lt 5e-3)
-let okop = okop and (abs(v(xa.x) - v(xa.vmid)) lt 5e-3)
+let okop = okop and (abs(v(ar) - v(xa.vmid)) lt 5e-3)
 if okop
   ac dec 40 1 1e9
-  let t = -(v(a1)/v(xa.x))*(v(xb.x)/v(b1))
+  let t = -(v(a1)/v(ar))*(v(br)/v(b1))
   let tdb = db(t)
   let tph = cph(t)*180/pi
   let tpm = 180 + tph

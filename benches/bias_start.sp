@@ -11,15 +11,14 @@
 .include ../spice/params.spice
 .include ../spice/bias.spice
 .include ../spice/dac1.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vref=1.2
 .option reltol=1e-4
 
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 VREF vref 0 dc {vref} pwl(0 0 10u {vref})
-XDUT vdd 0 vref ib1 ib2 ib3 ibt1 ibt2 vcm bias
+XDUT vdd 0 vref ref ib1 ib2 ib3 ibt1 ibt2 ibc vcm bias
 * dac1 on IB1, D = 1: its current into OUTP through the ammeter VA1
-XD1 vdd 0 vdd 0 op on ib1 dac1
+XD1 vdd 0 vdd 0 op on ib1 ref dac1
 VA1 op op1 0
 VSUM op1 0 0.013
 VSUN on 0 0.013
@@ -27,6 +26,7 @@ XL2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 XL3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL4 ibt1 ibt1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL5 ibt2 ibt2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL6 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1

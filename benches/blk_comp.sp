@@ -7,7 +7,6 @@ blk_comp: comparator decision, delay after CLK rising and supply current, inputs
 * current over six clocks), kick_cm_mv and kick_dm_mv (the largest common-mode and differential
 * disturbance that the latch puts on its 400 kohm inputs), vid_edge_mv (the input 1 ns before the
 * rising edge of cycle 7, a +1 mV cycle: what is left of the last kick when the latch decides).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/params.spice
 .include ../spice/comp.spice
 .param vicm=0.95 vid=1m

@@ -15,7 +15,6 @@ blk_dac23: dac2 and dac3 output currents at both codes, and over their output ra
 *   idd2_ua, idd3_ua: each DAC's VDD current (D = 1, outputs at their nominal level), the current
 *   that bias sinks out of IB included
 *   ib2_vsg_v, ib3_vsg_v: how far below VDD the IB ports sit
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/params.spice
 .include ../spice/dac2.spice
 .include ../spice/dac3.spice

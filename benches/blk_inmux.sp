@@ -1,7 +1,4 @@
 * blk_inmux: inmux switch resistance, divider current in normal mode, test-mode taps, ideal mean
-* Not a configured bench: run by hand in a scratch folder (cd /tmp/NAME && ngspice -b
-* /work/main/benches/blk_inmux.sp). The .lib line sets tt at 27 C; for ss_cold or ff_hot give the
-* kit's ss or ff section with res/cap high or low, a .temp line and vdd 1.62 or 1.98.
 * 1. Normal mode (TEST = 0): 5 uA from OUTP into INP (DAC1's common-mode current leaving into the
 *    shunt) with INP at -50, 0, +50 mV: rsw_ohm = (V(OUTP) - V(INP))/5 uA at each.
 * 2. Normal mode: current drawn from VREF by the divider (must be nothing).
@@ -11,7 +8,6 @@
 *    (the sign is that of the normal mode with INP above INN).
 .include ../spice/params.spice
 .include ../spice/inmux.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vref=1.2
 .option reltol=1e-4
 

@@ -9,7 +9,6 @@ blk_retime: retime flip-flop and DAC drivers, fed by the comparator, delays afte
 * they cross low), both_high_v (the highest min(D, DB) over the run: near 0 means never both high),
 * td_ns (the slowest CLK-falling to D or DB rising, at VDD/2), ovl_rise_ns and ovl_fall_ns (how
 * long both are below VDD/2 at a D rise and at a D fall), idd_ua (retime's average VDD current).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/params.spice
 .include ../spice/comp.spice
 .include ../spice/retime.spice

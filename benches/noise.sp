@@ -28,7 +28,6 @@ noise: input-referred noise of the first integrator, 100 Hz to 10 kHz, DAC1 held
 .include ../spice/dac1.spice
 .include ../spice/dac2.spice
 .include ../spice/dac3.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 VDD vdd 0 {vdd}
 VREFS vref_src 0 {vref}
@@ -55,7 +54,8 @@ RINN in inn 10
 CINP inp 0 2p
 CINN inn 0 2p
 
-XBIAS vdd 0 vref ib1 ib2 ib3 ibt1 ibt2 vcm bias
+XBIAS vdd 0 vref ref ib1 ib2 ib3 ibt1 ibt2 ibc vcm bias
+XL6 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMUX vdd 0 vref test inp inn mp mn inmux
 XR1P mp sp1 0 sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XR1N mn sn1 0 sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
@@ -69,7 +69,7 @@ XC1N3 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 XC1N4 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 XOTA1 vdd 0 sp1 sn1 o1p o1n vcm ibt1 ota1
 * dac1's source units on bias's gate line IB1 (copies of its reference unit)
-XDAC1 vdd 0 d db sn1 sp1 ib1 dac1
+XDAC1 vdd 0 d db sn1 sp1 ib1 ref dac1
 * R2 into OTA2's summing nodes, a virtual ground at VCM (a source)
 VG2 vg2 0 {0.75*vref}
 XR2P o1n vg2 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}

@@ -35,7 +35,6 @@ ota1_loop: the first op-amp in its RC integrator loop, DM and CM loop gain broke
 .include ../spice/bias.spice
 .include ../spice/ota1.spice
 .include ../spice/dac1.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * ota1's Miller capacitor a side (spice/ota1.spice, XCC*: two 38 um x 38 um MIM units) and CMFB sense
 * resistor (XRS*): for leg_need_ua only
@@ -51,8 +50,11 @@ VCMS vcm 0 {0.75*vref}
 VREFS vref_src 0 {vref}
 RREF vref_src vref 10
 CREF vref 0 10p
-XBIAS vdd 0 vref ib1 ib2 ib3 ibt1 ibt2b vcmb bias
-.nodeset v(xbias.x)={vref/2} v(ib1)={vdd-1.3}
+XBIAS vdd 0 vref refb ib1 ib2 ib3 ibt1 ibt2b ibcb vcmb bias
+.nodeset v(refb)={vref/2} v(ib1)={vdd-1.3}
+* the reference leg's current (in dac1) through its own ammeter
+VREFM refd refb 0
+XL6 ibcb ibcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ammeter on ota1's reference current (VIBT), which F sources copy to the replica op-amps below
 VIBT ibt ibt1 0
 XL2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -75,9 +77,9 @@ XC1N3 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 XC1N4 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 XOTA vdd 0 sp1 sn1 o1p_a o1n_a vcm ibt ota1
 * DAC1 with both switches on (D = DB = 0): I1/2 and an on-switch on each summing node
-* DAC1's supply through an ammeter: its VDD carries I1 and nothing else (leg_need_ua)
+* DAC1's supply through an ammeter: its VDD carries I1 and the reference leg's Iref (leg_need_ua)
 VIDAC vdd vddac 0
-XDAC vddac 0 0 0 sn1 sp1 ib1 dac1
+XDAC vddac 0 0 0 sn1 sp1 ib1 refd dac1
 * R2 into OTA2's summing nodes, a virtual ground at VCM
 XR2P o1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 XR2N o1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
@@ -142,7 +144,7 @@ set legs = "$&leg"
 let fint = 1/(2*pi*v(p_r1)*v(p_c1))/1e6
 set fints = "$&fint"
 * I1 as the bias gives it at this corner (it follows 1/R, as the legs' bias does), the rest nominal
-let i1_op = i(VIDAC)
+let i1_op = i(VIDAC) - i(VREFM)
 let ineed = 1.2*(i1_op*(1 + v(p_cc)/v(p_c1)) + 0.25/v(p_r2) + 0.25/v(p_rs))*1e6
 set ineeds = "$&ineed"
 

@@ -10,7 +10,6 @@ ota1_start: the first op-amp's CMFB started with both outputs at a rail, then re
 .include ../spice/bias.spice
 .include ../spice/ota1.spice
 .include ../spice/dac1.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param rail=1 trel=2u
 VDD vdd 0 {vdd}
@@ -22,8 +21,9 @@ VCMS vcm 0 {0.75*vref}
 VREFS vref_src 0 {vref}
 RREF vref_src vref 10
 CREF vref 0 10p
-XBIAS vdd 0 vref ib1 ib2 ib3 ibt ibt2b vcmb bias
-.nodeset v(xbias.x)={vref/2} v(ib1)={vdd-1.3}
+XBIAS vdd 0 vref ref ib1 ib2 ib3 ibt ibt2b ibcb vcmb bias
+.nodeset v(ref)={vref/2} v(ib1)={vdd-1.3}
+XL6 ibcb ibcb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL5 ibt2b ibt2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,7 +42,7 @@ XC1N2 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 XC1N3 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 XC1N4 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 XOTA vdd 0 sp1 sn1 o1p o1n vcm ibt ota1
-XDAC vdd 0 0 0 sn1 sp1 ib1 dac1
+XDAC vdd 0 0 0 sn1 sp1 ib1 ref dac1
 XR2P o1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 XR2N o1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 CWSP sp1 0 20f

@@ -26,7 +26,6 @@ ota2_loop: OTA2 in its RC loop, loop gain in DM and CM, DC gain, output legs aga
 * 0.125 V a side through R2 plus I2/2, times (1 + (Cc + C at the output)/C2) for the Miller and load
 * capacitors that follow the same slope, plus I3 through R3, plus 0.25 V over the 1 Mohm sense
 * resistor), iota2_ua (one op-amp's VDD current, its IBT diode included).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/params.spice
 .include ../spice/ota2.spice
 .include ../spice/dac2.spice

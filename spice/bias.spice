@@ -1,54 +1,9 @@
-* bias: V-to-I that sets meret-shunt's full scale from resistor ratios, with start-up and VCM.
-*
-* A single-stage OTA (PMOS input pair at 0.6 V) forces k*VREF (k = 1/2, from two equal strings of
-* R1's own res_high_po unit) onto the top of Rbias + Rrep, where Rbias is N = 48 R1 units and
-* Rrep is 48 copies of inmux's normal-mode switch SWN (gate at VDD, at the ground end). So
-*   Iref = k*VREF/(N*(R1 + Rsw)),  I1 = 2*Iref (dac1),  FS = I1*(R1 + Rsw) = 2*k*VREF/N = 25 mV
-* and sheet resistance, switch resistance and temperature cancel. The reference leg carrying Iref
-* is a cascoded PMOS unit (mpr under mprc, gate at VSS); the OTA drives its gate, the gate line IB1.
-* dac1's two source units are copies of mpr on IB1 itself, each under a copy of mprc (its steering
-* switch, gate at 0 V when on), so each sees mpr's Vsd and I1 = 2*Iref with no mirror between
-* (draw mpr and dac1's units in common centroid). IB1 carries no current: gates only.
-* A copy leg (mpk + mpkc, same unit, same Vsd by the same cascode) turns Iref into the NMOS gate
-* line vgn; cascoded NMOS sinks, whole numbers of one 3.2/16 unit, pull the other outputs:
-*   IBT1 = Iref (20 units), IBT2 = Iref/5 (4), IB2 = Iref/10 (2), IB3 = Iref/20 (1).
-* Each of these SINKS current out of a consumer's diode-connected PMOS at that port.
-* VCM = 0.75*VREF from a res_high_po divider of VREF (gates load it only).
-*
-* Headroom in this kit: a long pfet_01v8 has |Vth| of about 1.06 V at tt and 1.17 V at ss and
-* -40 C, so at 1.62 V the reference source runs at a moderate overdrive (about 0.25 V) with its
-* gate near 0.25 V, its cascode gate at VSS (Vsd of the source = VDD - Vsg(cascode), about 0.5 V
-* at ss_cold), and the OTA pair needs a length near the kit's lowest-threshold one (0.18 um) to fit
-* a tail at 0.6 V input. The sinks' headroom (their port sits at VDD - Vsg of the consumer's PMOS)
-* holds the NMOS units to Vov of about 0.1 V.
-*
-* Noise in I1 (input_noise row): mpr's noise arrives at dac1 doubled (M = 2, on the gate line, at
-* all in-band frequencies: the loop crosses over near 0.5 MHz), with the OTA's input noise and
-* Rbias's over Rbias + Rrep, and dac1's own two units. The copy leg and the NMOS sinks do not reach
-* I1. Input-referred at tt, 85 C: this block 0.67 uVrms (mpr 0.48, the OTA 0.38, Rbias 0.22,
-* the divider 0.15), dac1 0.34 (the noise bench's per-device list).
-*
-* Ports: VDD VSS VREF (1.2 V in, 6.9 uA drawn) IB1 (the gate line of the reference unit, a voltage:
-* 0.24 V at ss_cold, 0.49 V at tt, 0.73 V at ff_hot; to dac1's source gates only, no DC current;
-* dac1 loads it with about 8.4 pF) IB2 IB3 IBT1 IBT2 (cascoded current sinks, each into a
-* consumer's PMOS diode; exact while the port is at 0.22 V or more) VCM (0.9 V out, about
-* 110 kohm, 2 pF to VSS, gates only).
-* Parameters from spice/params.spice: runit_w, runit_l (R1's unit).
-*
-.subckt bias VDD VSS VREF IB1 IB2 IB3 IBT1 IBT2 VCM
+* bias: V-to-I that sets full scale from resistor ratios, start-up, output sinks and VCM
+.subckt bias VDD VSS VREF REF IB1 IB2 IB3 IBT1 IBT2 IBC VCM
 
-* ---- reference leg: Iref = VREF/2 / (Rbias + Rrep) ----
-* unit source 40/20 nf=2 (dac1's two source units are copies of it, on IB1): W/L 2 gives Vov about
-* 0.25 V at 5 uA, so its gate stays above 0.2 V at ss_cold, where the OTA's output can still hold
-* gain; l = 20 um (the kit's longest fet bin) and 800 um2 for flicker noise, which arrives in I1
-* doubled (its thermal noise, at gm/Id near 6.6 /V, is the floor that headroom sets)
-XMPR nr IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* cascode 8/0.5 nf=2: short (|Vth| 0.1 V below a long device), body at its source, gate at VSS:
-* Vsd(mpr) = VDD - Vsg(mprc), about 0.8 V at tt and 0.5 V at ss_cold (0.27 V over Vdsat), with
-* no bias leg; dac1's steering switches are copies of it (gate at 0 V when on), one pair a source
-* unit; 8 um (not wider) keeps the four switch gates on D and DB small
-XMPRC x VSS nr nr sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
+* ---- REFERENCE LEG: in dac1 (its unit mpr and cascode mprc, drawn in common centroid with dac1's
+* units); it returns Iref = VREF/2 / (Rbias + Rrep) at REF, the top of Rbias, which the OTA holds
+* at vmid by driving IB1 ----
 * ---- copy leg: the same unit and cascode, same Vsd, so Icopy = Iref ----
 XMPK nk IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPKC vgn VSS nk nk sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -113,10 +68,10 @@ XMNCN vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10 nf=1 ad=0.35 as=0.35 pd
 XMPT nt IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=8 nf=2 ad=3.71 as=3.71 pd=26.18 ps=26.18
 * pair 320/0.18 nf=64: near the kit's lowest |Vth| (l = 0.15 um is lowest, but its subthreshold
 * slope gives gm/Id of only 13 /V at 85 C; 0.18 um gives 17 /V) and wide, so the tail keeps 0.29 V
-* at 0.6 V input and 1.62 V; 58 um2 for flicker; wider loads x (Rbias's node, a pole near 1 MHz)
+* at 0.6 V input and 1.62 V; 58 um2 for flicker; wider loads REF (Rbias's node, a pole near 1 MHz)
 * and costs phase margin. Bodies at the common source.
-* mp1 (non-inverting) takes x, mp2 (inverting) takes vmid: x up -> IB1 up -> Iref down
-XMP1 f1 x nt nt sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 ad=92.8 as=92.8 pd=640.6 ps=640.6
+* mp1 (non-inverting) takes REF, mp2 (inverting) takes vmid: REF up -> IB1 up -> Iref down
+XMP1 f1 REF nt nt sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 ad=92.8 as=92.8 pd=640.6 ps=640.6
 XMP2 f2 vmid nt nt sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 ad=92.8 as=92.8 pd=640.6 ps=640.6
 * folding sinks: 6 of 6.4/20 at vgn a side (about 2.6 uA: 2 uA of the pair + 0.6 uA up each branch,
 * 0.73 uA at ss_cold, 0.5 uA at ff_hot); 128 um2 each against flicker, as few as carry the pair, since
@@ -148,7 +103,7 @@ XMPL1 ml ml VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58
 XMPL2 IB1 ml VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * compensation: dominant pole at IB1, to VDD (the sources' reference), 100x100 um: about 20 pF,
 * with the gates of the four 40/20 units on IB1 (dac1's two: 8.4 pF) a crossover near 0.5 MHz,
-* under the pole at x:
+* under the pole at REF:
 * pm 60 deg at ss_cold (bias_loop)
 XCC IB1 VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -212,6 +167,15 @@ XMOT2C1 IBT2 vcn not2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93
 XMOT2C2 IBT2 vcn not2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMOT2C3 IBT2 vcn not2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMOT2C4 IBT2 vcn not2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* IBC = Iref/5: 4 units (the integrator clamps' bias)
+XMOCS1 noc vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOCS2 noc vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOCS3 noc vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOCS4 noc vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOCC1 IBC vcn noc VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOCC2 IBC vcn noc VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOCC3 IBC vcn noc VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMOCC4 IBC vcn noc VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 * IB2 = Iref/10: 2 units
 XMO2S1 no2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMO2S2 no2 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
@@ -233,8 +197,8 @@ XRV8 v7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80
 * decoupling of VCM (the CMFB gates kick it): 32x32 um, about 2 pF
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* ---- Rbias: N = 48 R1 units in series, top at x ----
-XRB1 x rb1 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+* ---- Rbias: N = 48 R1 units in series, top at REF ----
+XRB1 REF rb1 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRB4 rb3 rb4 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}

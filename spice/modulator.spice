@@ -11,7 +11,7 @@
 .subckt modulator VDD VSS VREF CLK TEST INP INN BS
 
 * Bias, reference and common mode
-xbias VDD VSS VREF ib1 ib2 ib3 ibt1 ibt2 vcm bias
+xbias VDD VSS VREF ref ib1 ib2 ib3 ibt1 ibt2 ibc vcm bias
 
 * Input: normal-mode switches, test divider
 xmux VDD VSS VREF TEST INP INN mp mn inmux
@@ -31,7 +31,7 @@ xc1n3 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 xc1n4 sn1 o1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_w}
 xota1 VDD VSS sp1 sn1 o1p o1n vcm ibt1 ota1
 * DAC1 at D = 1 feeds sn1, which pulls x1 down
-xdac1 VDD VSS d db sn1 sp1 ib1 dac1
+xdac1 VDD VSS d db sn1 sp1 ib1 ref dac1
 
 * Integrator 2: R2 w 0.35 um strips from OTA1's outputs, C2 one MIM unit a side
 xr2p o1n sp2 VSS sky130_fd_pr__res_high_po w=0.35 l={r2_l}

@@ -138,7 +138,7 @@ XKLN VSS VSS xp xp sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 XKHP VDD vbk xn VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XKHN VDD vbk xp VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* ---- output stage (legs: 8 PMOS units, 20 uA a side): xn (the INP side) drives OUTP: INP up, xn down, OUTP up ----
+* ---- output stage (legs: 9 PMOS units, 22.5 uA a side): xn (the INP side) drives OUTP: INP up, xn down, OUTP up ----
 XM5P op1 xn VSS VSS sky130_fd_pr__nfet_01v8 w=100.0 l=0.5 nf=10 ad=29 as=29 pd=200.6 ps=200.6
 XM7P OUTP vbn op1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM9P OUTP vbpc op2 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.6 ps=128.6
@@ -150,6 +150,7 @@ XM11P_5 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 XM11P_6 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11P_7 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11P_8 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11P_9 op2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5N on1 xp VSS VSS sky130_fd_pr__nfet_01v8 w=100.0 l=0.5 nf=10 ad=29 as=29 pd=200.6 ps=200.6
 XM7N OUTN vbn on1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM9N OUTN vbpc on2 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.6 ps=128.6
@@ -161,6 +162,7 @@ XM11N_5 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 XM11N_6 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11N_7 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11N_8 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11N_9 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- Miller compensation: Cc with its nulling resistor, xn -> OUTP and xp -> OUTN ----
 XRCP xn kcp VSS sky130_fd_pr__res_high_po w=1.41 l=17
