@@ -4,34 +4,47 @@
 #   make params   regenerate spice/params.spice with the loop solver
 #   make test     the Python tests only
 #   make bench B=ota1_loop [C=tt]   one bench at one corner, while designing
+#   make blocks   the block benches (blk_*) at the three corners
+#   make crossings, make testmode-change   runs outside CI, whose results are recorded in doc/
+# The Python packages (requirements.txt) go into a virtual environment, build/venv, made on first use;
+# every command below, signoff's post scripts too, runs with it first on PATH.
 
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mod check test signoff params bench crossings blocks
+.PHONY: all mod check test signoff params bench crossings blocks venv testmode-change
 all: mod
 
-mod:
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+mod: venv
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/meret_shunt.toml mod_dc --corner tt > build/mod_dc.tt.log 2>&1 || { cat build/mod_dc.tt.log; exit 1; }
 	@sed -n 's/^mod_dc tt: .*idd_ua=\([-0-9.e+]*\).*mean=\([-0-9.e+]*\).*/bitstream mean at +10 mV (ideal 0.4), tt: \2\nsupply current, tt: \1 uA/p' build/mod_dc.tt.log | grep . \
 	  || { cat build/mod_dc.tt.log; echo "make: the modulator gave no mean"; exit 1; }
 
-params:
-	cd python && $(PYTHON) -m meret.solver --out ../spice/params.spice $(SOLVER_ARGS)
+params: venv
+	cd python && ../$(PYTHON) -m meret.solver --out ../spice/params.spice $(SOLVER_ARGS)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: venv
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check:
+check: venv
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
@@ -39,12 +52,19 @@ check:
 	cat signoff/pending; \
 	exit $$status
 
-bench:
+bench: venv
 	$(SIGNOFF) sim signoff/meret_shunt.toml $(B) --corner $(or $(C),tt)
 
-# The specification's crossings (outside CI): each block's shortest bench at the crossing corners
-CROSSING_BENCHES := bias_loop bias_start blk_inmux ota1_loop ota1_start blk_dac1 ota2_loop blk_dac23 blk_comp blk_retime
+BLOCK_BENCHES := blk_inmux blk_dac1 blk_dac23 blk_comp blk_retime blk_ovld
+blocks: venv
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/meret_shunt.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot | tee build/blocks.log
+
+# The specification's crossings (outside CI): each block's shortest bench, and the whole modulator from
+# the adverse start, at the crossing corners
+CROSSING_BENCHES := bias_loop bias_start blk_inmux ota1_loop ota1_start blk_dac1 ota2_loop blk_dac23 blk_comp blk_retime blk_ovld
 CROSSING_CORNERS := ff_hot_lowv,ss_cold_highv,ss_rclow,ff_rchigh
-crossings:
+crossings: venv
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) | tee build/crossings.log
+	$(SIGNOFF) sim signoff/crossings/crossings.toml mod_adverse mod_overload --corner $(CROSSING_CORNERS) --at vin_d=0.02,-0.02 | tee build/crossings_mod.log

@@ -1,6 +1,6 @@
-* The whole-modulator bench, shared by mod_dc, mod_range and mod_test: each deck sets vin_d (the
-* differential input), vcm (the input common mode, the shunt's ground offset) and test (0 or 1),
-* then includes this file.
+* The whole-modulator bench, shared by the mod_* decks: each deck sets vin_d (the differential input
+* over the specification's window), vpre (the input before it), vcm (the input common mode, the
+* shunt's ground offset) and test (0 or 1), gives the start state, then includes this file.
 *
 * What the bench stands for: a low-side shunt (the sources below) reaches the pins through 10 ohm a
 * side and 2 pF of pin and routing capacitance; VREF comes from a 1.2 V bench reference through 10 ohm
@@ -18,6 +18,8 @@
 .include ../spice/inmux.spice
 .include ../spice/ota1.spice
 .include ../spice/dac1.spice
+.include ../spice/dacb.spice
+.include ../spice/ovld.spice
 .include ../spice/ota2.spice
 .include ../spice/dac2.spice
 .include ../spice/dac3.spice
@@ -35,9 +37,11 @@ VREFS vref_src 0 {vref}
 RREF vref_src vref 10
 CREF vref 0 10p
 
-* the shunt: INP - INN = vin_d about vcm
-VINP sp 0 {vcm + vin_d / 2}
-VINN sn 0 {vcm - vin_d / 2}
+* the shunt: INP - INN = vpre until a clock before the first bit read (the 64 settling clocks), then
+* vin_d, about vcm; the step takes 100 ns
+.param t_step={t_first_p - tclk}
+VINP sp 0 PWL(0 {vcm + vpre / 2} {t_step} {vcm + vpre / 2} {t_step + 100n} {vcm + vin_d / 2})
+VINN sn 0 PWL(0 {vcm - vpre / 2} {t_step} {vcm - vpre / 2} {t_step + 100n} {vcm - vin_d / 2})
 RINP sp inp 10
 RINN sn inn 10
 CINP inp 0 2p
@@ -51,12 +55,14 @@ RTEST test_src test 50
 xdut vdd vss vref clk test inp inn bs modulator
 CBS bs 0 20f
 
-* A defined start for the latches (comparator's SR latch, retime's master and slave), and the
-* integrators' outputs near VCM, so that the operating point is found and no latch starts
-* metastable (a failed operating point would fall back to a transient one).
-.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xretime.m)=0 v(xdut.xretime.mb)={vdd}
-+ v(xdut.xretime.s)=0 v(xdut.xretime.sb)={vdd}
-.nodeset v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(xdut.o2p)=0.9 v(xdut.o2n)=0.9
+* The start state (latches, integrators) is the including deck's: a defined start for every latch,
+* so that no latch starts metastable (a failed operating point would fall back to a transient one).
+* The overload detector's counter starts at 0 (the longest wait before it acts: each flip-flop's
+* master node a at 0 and slave node s high) and its bit flip-flop holds dq, the deck's D at the start.
+.ic v(xdut.xovld.F0a)=0 v(xdut.xovld.F1a)=0 v(xdut.xovld.F2a)=0 v(xdut.xovld.F3a)=0 v(xdut.xovld.F4a)=0
++ v(xdut.xovld.F0s)={vdd} v(xdut.xovld.F1s)={vdd} v(xdut.xovld.F2s)={vdd} v(xdut.xovld.F3s)={vdd}
++ v(xdut.xovld.F4s)={vdd} v(xdut.xovld.F5a)=0 v(xdut.xovld.F5s)={vdd} v(xdut.xovld.FAa)={dq}
++ v(xdut.xovld.FAs)={vdd - dq} v(xdut.xovld.FOa)=0 v(xdut.xovld.FOs)={vdd}
 
 * trtol=1 (7 by default): the truncation-error control must resolve the retiming flip-flop's two
 * non-overlapping phases at each clock edge; with the default, steps of up to 1 ns across an edge
@@ -70,12 +76,21 @@ CBS bs 0 20f
 
 .control
 set num_threads=1
-save v(bs) i(vdd)
+save v(bs) i(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.ovl)
 run
 * supply current over the 320 clocks of the mean
 let t_end = t_first + 320 * tclk_s
 meas tran idd_avg avg i(vdd) from=$&t_first to=$&t_end
 let idd_ua = -idd_avg * 1e6
+* over the 256 clocks of the window: integrator 1's peak differential output, and the overload
+* detector's highest level over VDD (0 if it never acts there)
+let t_win = t_first + 64 * tclk_s
+let x1 = v(xdut.o1p) - v(xdut.o1n)
+let ax1 = abs(x1)
+meas tran x1_pk_v max ax1 from=$&t_win to=$&t_end
+meas tran ovl_max max v(xdut.ovl) from=$&t_win to=$&t_end
+let ovl_win = ovl_max / vdd_v
+print x1_pk_v ovl_win
 print idd_ua
 print t_first
 print tclk_s

@@ -81,8 +81,8 @@ XLD2 ibt2 ibt2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 * wire estimates (spice/modulator.spice)
 CWSP sp1 0 20f
 CWSN sn1 0 20f
-CWOP o1p 0 40f
-CWON o1n 0 40f
+CWOP o1p 0 334f
+CWON o1n 0 334f
 CWVCM vcm 0 20f
 
 .control

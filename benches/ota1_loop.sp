@@ -86,8 +86,8 @@ XR2N o1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 * wire estimates (spice/modulator.spice)
 CWSP sp1 0 20f
 CWSN sn1 0 20f
-CWOP o1p 0 40f
-CWON o1n 0 40f
+CWOP o1p 0 334f
+CWON o1n 0 334f
 
 * loop break: v(load) - v(amp) = injected voltage; injected current into the amp side
 VTP o1p o1p_a dc 0 ac {vdm}

@@ -47,8 +47,8 @@ XR2P o1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 XR2N o1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 CWSP sp1 0 20f
 CWSN sn1 0 20f
-CWOP o1p 0 40f
-CWON o1n 0 40f
+CWOP o1p 0 334f
+CWON o1n 0 334f
 
 * the hold: bench switches from each output to the rail, opened at trel over 10 ns
 VF frc 0 {rail*vdd}

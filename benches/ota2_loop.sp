@@ -64,8 +64,8 @@ XD3V vdd vss dh dl cnv cpv ib3v dac3
 XCMV vdd vss cpv cnv dl qv qbv comp
 CWSPV spv 0 10f
 CWSNV snv 0 10f
-CWOPV o2pv 0 10f
-CWONV o2nv 0 10f
+CWOPV o2pv 0 18f
+CWONV o2nv 0 18f
 CWCPV cpv 0 5f
 CWCNV cnv 0 5f
 
@@ -92,8 +92,8 @@ XD3I vdd vss dh dl cni cpi ib3i dac3
 XCMI vdd vss cpi cni dl qi qbi comp
 CWSPI spi 0 10f
 CWSNI sni 0 10f
-CWOPI o2pi 0 10f
-CWONI o2ni 0 10f
+CWOPI o2pi 0 18f
+CWONI o2ni 0 18f
 CWCPI cpi 0 5f
 CWCNI cni 0 5f
 
@@ -116,8 +116,8 @@ XD3C vdd vss dh dl cnc cpc ib3c dac3
 XCMC vdd vss cpc cnc dl qc qbc comp
 CWSPC spc 0 10f
 CWSNC snc 0 10f
-CWOPC o2pc 0 10f
-CWONC o2nc 0 10f
+CWOPC o2pc 0 18f
+CWONC o2nc 0 18f
 CWCPC cpc 0 5f
 CWCNC cnc 0 5f
 

@@ -1,12 +1,4 @@
-* comp: the modulator's single-bit quantizer.
-* StrongARM latch with an NMOS input pair (input CM about 0.95 V, fed through R3 of a few hundred
-* kohm), evaluating while CLK is high; a NOR SR latch, behind an inverter on each latch node, holds
-* the decision through the reset half.
-* Q = 1 when INP > INN. No static current: 0.17 to 0.41 uA average at 6.5 MHz (CV f; blk_comp,
-* ss_cold to ff_hot).
-* Port levels: INP, INN 0.7 to 1.2 V; CLK 0/VDD (the pin, 2 ns edges); Q, QB 0/VDD.
-* The latch nodes DN, DP sit at VDD while CLK is low; on CLK rising the side whose input is higher
-* pulls its node low (INP higher: DN low, Q set). The SR latch changes only on that edge.
+* comp: single-bit quantizer, StrongARM latch and NOR SR latch
 .subckt comp VDD VSS INP INN CLK Q QB
 
 * tail switch: narrow, so that the tail node falls in about 1 ns and the common-mode kick on the

@@ -1,20 +1,4 @@
-* dac2: the second integrator's feedback DAC, complementary steering (design review F5).
-* A PMOS source and an NMOS sink, each of I2/2 = IB (about 0.5 uA): D = 1 steers the source into OUTP
-* and the sink out of OUTN, D = 0 the other way. The differential step is I2, and no common-mode
-* current flows through R2 (source and sink cancel).
-* IB: bias sinks about 0.5 uA out of it; the port sits 1.0 to 1.25 V below VDD over the corners.
-* OUTP, OUTN: OTA2's summing nodes, near VCM = 0.9 V.
-* D, DB: 0/VDD from retime, crossing low. The source's PMOS switches make before they break as D, DB
-* cross low; the sink's NMOS switches are driven through local inverters (gate of the OUTN switch =
-* not DB, of the OUTP switch = not D), so they too are both on for that instant and the sink never
-* sees both switches off.
-* Current from VDD: 0.5 uA (source) + 0.25 uA (the sink's bias leg); the sink's 0.5 uA comes from
-* the summing node, that is from OTA2's output through C2 and from OTA1 through R2.
-* Unit PMOS: w=2 l=0.5 at 0.25 uA (|Vgs| about 0.9 V at tt, 1.06 V at ss_cold, as OTA2's IBT
-* diode): l=0.5 rather than longer, since SKY130's PMOS threshold rises with L and a longer unit
-* would sit 1.2 V below VDD at ss_cold, leaving bias's sink at IB too little room at 1.62 V. The
-* outputs are virtual grounds, so the unit's output resistance matters little; it keeps 0.5 V of
-* Vsd over its saturation voltage with the output at 0.9 V and VDD = 1.62 V.
+* dac2: second integrator's feedback DAC, complementary steering
 .subckt dac2 VDD VSS D DB OUTP OUTN IB
 
 * reference diode: two units carry IB

@@ -1,10 +1,4 @@
-* dac3: the a3 path, a PMOS source of I3 = IB (about 0.25 uA) steered into OUTP at D = 1, into OUTN
-* at D = 0: the comparator's side of R3 (near 0.95 V).
-* IB: bias sinks about 0.25 uA out of it; the port sits 1.0 to 1.25 V below VDD over the corners.
-* D, DB: 0/VDD from retime, crossing low: the PMOS switches make before they break.
-* Current from VDD: 0.25 uA.
-* Unit PMOS: w=2 l=0.5 at 0.25 uA, as in dac2 (|Vgs| about 0.9 V at tt, 1.06 V at ss_cold); with
-* the output at 0.95 V and VDD = 1.62 V it keeps about 0.45 V of Vsd over its saturation voltage.
+* dac3: the a3 path, I3 steered across R3 into the comparator's inputs
 .subckt dac3 VDD VSS D DB OUTP OUTN IB
 
 * reference diode, one unit

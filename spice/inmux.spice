@@ -1,52 +1,24 @@
-* inmux: input switches of meret-shunt: normal mode (pins to the integrator) and test mode
-* (a res_high_po divider of VREF in place of the pins).
-*
-* TEST = 0 (normal): SWN (one NMOS a side, gate at VDD through the inverter tb) joins INP -> OUTP,
-*   INN -> OUTN; SWT open; the divider's supply switch open, so the divider draws nothing.
-*   Rsw (about 100 ohm at tt) is part of full scale, FS = I1*(R1 + Rsw); bias's Rrep is 48 copies
-*   of this same device (nfet w=20 l=0.5 nf=4, gate at VDD): keep the two files equal.
-* TEST = 1 (test): SWN open (pins disconnected), SWT (the same device) joins OUTP to tap A and
-*   OUTN to tap C of the divider, whose supply switch mpw is closed.
-*
-* Divider (every resistor is R1's own unit Ru = res_high_po w=runit_w l=runit_l, about 2.5 kohm;
-* units in series and in parallel only, so every ratio below is exact and corner-free):
-*   VREF -mpw- T -> A -> Rm -> B -> Rb -> VSS, tap P = A, tap N = C = B through sN
-*   T  = 48 Ru + Ru/6 (6 in parallel) = 48.1667 Ru
-*   Rm = 1 Ru,  Rb = Ru/2 (2 in parallel),  sN = Ru || 24 Ru = 0.96 Ru
-* Open taps: Vd0 = V(A) - V(B) = VREF*Rm/(T+Rm+Rb) = 1.2 V/49.667 = 24.16 mV,
-*   V(A) = 36.2 mV, V(B) = 12.1 mV (CM 24.2 mV), 9.7 uA from VREF in test mode.
-* Thevenin: Z_AA = T||(Rm+Rb) = 1.45470 Ru; Z_CC = (T+Rm)||Rb + sN = 1.45497 Ru (equal within
-*   0.0003 Ru, 0.7 ohm, so DAC1's common-mode current I1/2 a side moves both taps alike);
-*   transfer Z_AC = T*Rb/(T+Rm+Rb) = 0.48490 Ru.
-* Ideal mean. DAC1 sends I1 into the summing nodes and it leaves through R1 + Rswt into the taps:
-*   Ip + In = I1, Ip - In = m*I1. Equal summing-node voltages give
-*   Vd0 + (I1/2)(Z_AA - Z_CC) = m*I1*(R1 + Rswt + Z_AA/2 + Z_CC/2 - Z_AC)
-*   (the differential tap current m*I1 is in the loading term). With I1 = VREF/(48*(R1 + Rsw))
-*   (k = 1/2, N = 48, M = 2), R1 = Ru, Rswt = Rsw, eps = Rsw/Ru = 100.3/2498 = 0.0402:
-*   m = [48*(1+eps)*Rm/(T+Rm+Rb) + (Z_AA - Z_CC)/(2 Ru)] / [1 + eps + (Z_AA+Z_CC)/(2 Ru) - Z_AC/Ru]
-*     = [48*1.0402*0.020134 - 0.00014] / [1.0402 + 1.45484 - 0.48490] = 1.00514/2.01014 = 0.5000
-*   Only eps is not a ratio of units; over eps = 0.035 to 0.045, m = 0.4989 to 0.5011.
-* Mode changes: argued, not simulated: the TEST inverters and the divider's RC (kohms on pF) should
-* settle in well under a microsecond, against the 64 settling clocks (9.8 us).
-*
-* Ports: VDD VSS VREF (1.2 V) TEST (0/VDD logic) INP INN (pins, -50 to +50 mV CM, +-20 mV
-* differential) OUTP OUTN (to R1, carrying DAC1's common-mode current, about 5 uA a side).
+* inmux: input switches (normal mode to the pins, test mode to a divider of VREF)
 .subckt inmux VDD VSS VREF TEST INP INN OUTP OUTN
-* ---- TEST buffer: tb = not TEST (SWN gates, supply switch), tt = TEST (SWT gates) ----
+* ---- TEST BUFFER ----
+* tb = not TEST (SWN gates, supply switch), tt = TEST (SWT gates)
 XMI1P tb TEST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI1N tb TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMI2P tt tb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2N tt tb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* ---- SWN: 20/0.5 nf=4, about 100 ohm at Vgs = VDD, 4 % of R1 (bias's Rrep copies it) ----
+* ---- SWN ----
+* 20/0.5 nf=4, about 100 ohm at Vgs = VDD, 4 % of R1 (bias's Rrep copies it)
 XSWNP OUTP tb INP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
 XSWNN OUTN tb INN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
-* ---- SWT: the same device, so Rswt = Rsw in the ideal mean ----
+* ---- SWT ----
+* the same device, so Rswt = Rsw in the ideal mean
 XSWTP OUTP tt A VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
 XSWTN OUTN tt C VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
-* ---- divider supply switch: 40/0.15 nf=8 (lowest |Vth|, Vsg = VREF), well at VREF; about
-* 0.2 kohm, 0.15 % of T: closed in test mode only ----
+* ---- DIVIDER SUPPLY SWITCH ----
+* 40/0.15 nf=8 (lowest |Vth|, Vsg = VREF), well at VREF; about 0.2 kohm, 0.15 % of T: closed in test mode only
 XMPW top tb VREF VREF sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* ---- divider: T = 48 units in series + 6 in parallel ----
+* ---- DIVIDER ----
+* T = 48 units in series + 6 in parallel
 XRT1 top t1 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}

@@ -1,13 +1,4 @@
-* meret-shunt: the whole modulator. Not a cell of its own: it only instantiates the leaf blocks with
-* the integrators' R and C (values from the solver's spice/params.spice) and is .include'd by the
-* benches. Ports: supplies, then inputs, then the bitstream.
-*
-* Signs (half circuit, "Example of CT Delta-Sigma Modulator", section "Also with the Toolbox"):
-*   x1 ~ V(o1p) - V(o1n), x2 ~ V(o2n) - V(o2p), y = x2 - a3 v at the comparator (cp - cn).
-*   A positive input (INP > INN) raises x1, then x2; the comparator answers Q = 1, retime gives D = 1,
-*   and each DAC then takes its current into the side that pulls its integrator back.
-* Wire loads are estimates of the routed nets (C_w* below), pending the drawn core.
-
+* modulator: the whole modulator (leaf blocks with R1, C1, R2, C2, R3; included by the benches)
 .subckt modulator VDD VSS VREF CLK TEST INP INN BS
 
 * Bias, reference and common mode
@@ -52,16 +43,24 @@ xdac3 VDD VSS d db cn cp ib3 dac3
 * DACs on CLK falling (the DAC pulse from 0.5 to 1.5 clock)
 xcomp VDD VSS cp cn CLK q qb comp
 xretime VDD VSS CLK q qb d db BS retime
+* recovery from overload (review R1): after 24 clocks with no change of the bit the detector holds ovl
+* high for 40 clocks, and dacb triples every feedback path meanwhile (the loop then sees a third of
+* its input)
+xovld VDD VSS CLK d db ovl ovld
+xdacb VDD VSS d db ovl ibc ib2 ib3 sn1 sp1 sp2 sn2 cn cp dacb
 
-* Estimated wire loads, to VSS
+* Estimated wire loads, to VSS. On OTA1's and OTA2's outputs they add the MIM bottom plates of C1 and
+* C2 (metal 3 to substrate, which the kit's MIM model leaves out), from the kit's Magic extraction
+* rules (12.37 aF/um2 of area, 40.99 aF/um of edge): C1's four 70.8 um plates a side are 20,060 um2
+* and 1,133 um of edge, 294 fF; C2's 19.2 um plate 7.5 fF
 cw_sp1 sp1 VSS 20f
 cw_sn1 sn1 VSS 20f
-cw_o1p o1p VSS 40f
-cw_o1n o1n VSS 40f
+cw_o1p o1p VSS 334f
+cw_o1n o1n VSS 334f
 cw_sp2 sp2 VSS 10f
 cw_sn2 sn2 VSS 10f
-cw_o2p o2p VSS 10f
-cw_o2n o2n VSS 10f
+cw_o2p o2p VSS 18f
+cw_o2n o2n VSS 18f
 cw_cp cp VSS 5f
 cw_cn cn VSS 5f
 cw_d d VSS 30f

@@ -1,19 +1,7 @@
-* ota2: the second integrator's op-amp, fully differential two-stage Miller, NMOS input pair,
-* resistive-sense CMFB. Sized to its load (design review F6), not as a tenth of OTA1.
-* Input CM = VCM = 0.9 V (OTA1's output CM through R2): an NMOS pair, since a PMOS pair has no
-* headroom there at 1.62 V. Output CM = VCM by the CMFB; linear to +-0.25 V a side.
-* Currents at tt (about 9.3 uA in all): IBT reference diode 1.0 uA (sunk by bias), NMOS bias
-* leg 0.26, first-stage tail 0.5, CMFB tail 0.25, output legs 2 x 3.8 uA (each above 1.2 x the peak
-* current, 3.16 uA with integrator 1 at 0.125 V and R2 at 105 kohm, that C2, R2, DAC2, DAC3 through
-* R3, the sense resistor and the Miller capacitor ask of it: ota2_loop leg_need_ua).
-* Ports: VDD VSS; INP, INN the summing nodes (about 0.9 V); OUTP, OUTN (0.9 V +- 0.25 V);
-* VCM (0.9 V, gate only); IBT (bias sinks about 1 uA; sits 0.77 to 1.03 V below VDD, ff_hot to
-* ss_cold).
-* INP up gives OUTP up. Inner nets that benches probe: cms (the sensed output CM, the CMFB pair's
-* gate), x1 and x2 (first-stage outputs).
+* ota2: second integrator's op-amp, two-stage Miller, NMOS input pair, resistive-sense CMFB
 .subckt ota2 VDD VSS INP INN OUTP OUTN VCM IBT
 
-* ---- bias ----
+* ---- BIAS ----
 * reference diode: eight PMOS units (w=2 l=0.5, 0.125 uA each); l=0.5 and the low density keep
 * |Vgs| near 0.86 V at tt and 1.0 V at ss_cold, so that bias's sink at IBT keeps about 0.6 V at 1.62 V
 XMR1 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,7 +18,7 @@ XMB1 nb IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.
 XMB3 nb IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- first stage ----
+* ---- FIRST STAGE ----
 * tail: two NMOS units, 0.5 uA; its drain sits at 0.24 V at ss_cold (1.62 V), 0.18 V above Vdsat
 XM0A tl nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM0B tl nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +35,7 @@ XM4A x2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.
 XM3B x1 cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B x2 cmg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- second stage ----
+* ---- SECOND STAGE ----
 * PMOS common source, 3.8 uA: w=20 l=0.35 (five 4 um fingers, the current density of the first
 * cut's 16/0.35 at 2.7 uA within 12 %) holds |Vgs| near 1.0 V at ss_cold, so that x1, x2 stay near
 * 0.6 V and the input pair keeps its Vds at 1.62 V

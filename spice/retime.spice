@@ -1,21 +1,7 @@
-* retime: clock buffer, flip-flop on CLK falling, DAC drivers that cross low, and BS.
-* Takes the comparator's Q and QB (valid from about 1 ns after CLK rising to the next such edge) and
-* gives D = Q, DB = not Q from CLK falling (+ about 0.5 ns) for one period: the DAC pulse runs from
-* 0.5 to 1.5 clock. D and DB cross low: the one that falls does so before the other rises, so both are
-* low for an instant and the DACs' PMOS switches make before they break. BS = D, for the decimator.
-* Port levels: CLK 0/VDD (the pin, 2 ns edges); Q, QB 0/VDD; D, DB, BS 0/VDD.
-* Flip-flop: master transparent while phi1 is high (CLK high), slave while phi2 is high (CLK low);
-* phi1 and phi2 come from a NOR pair that keeps them apart (never both high), so no phase lets the
-* comparator's next decision through: it is not transparent on both phases, whatever the comparator's
-* delay. Both latches are differential (Q and QB are written, two clocked inverters hold), so Q and QB
-* see equal loads. Start: the latches hold whatever the operating point gives them until the first
-* CLK edges write them (Q, QB are written in the first CLK-high phase); benches give the latch nodes
-* a defined start (.ic on xretime.m / xretime.mb, xretime.s / xretime.sb).
-* All gates at or near minimum size: the loads are a few fF inside, about 45 fF on D, DB (the DAC
-* switch gates and their wires) and 20 fF on BS: 0.9 to 1.5 uA at 6.5 MHz (CV f, blk_retime).
+* retime: clock buffer, flip-flop on CLK falling, DAC drivers that cross low, and BS
 .subckt retime VDD VSS CLK Q QB D DB BS
 
-* ---- clock input and two phases that never overlap ----
+* ---- CLOCK INPUT AND TWO PHASES THAT NEVER OVERLAP ----
 * input inverter on the 50 ohm, 2 ns pin: minimum size keeps the crowbar current of the slow edge small
 XC1P ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC1N ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -41,7 +27,8 @@ XB3N p2b n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 XB4P p2 p2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XB4N p2 p2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- master latch: written from Q, QB while phi1 is high, holds while phi1 is low ----
+* ---- MASTER LATCH ----
+* written from Q, QB while phi1 is high, holds while phi1 is low
 * write gates (transmission gates, minimum size: they charge a few fF in well under 1 ns)
 XMWPN m p1 Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMWPP m p1b Q VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -58,7 +45,8 @@ XMH2P2 mb p1 mh2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 XMH2N2 mb p1b ml2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMH2N1 ml2 m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- slave latch: written from m, mb while phi2 is high, holds while phi2 is low ----
+* ---- SLAVE LATCH ----
+* written from m, mb while phi2 is high, holds while phi2 is low
 XSWPN s p2 m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSWPP s p2b m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSWNN sb p2 mb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -72,7 +60,8 @@ XSH2P2 sb p2 sh2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 XSH2N2 sb p2b sl2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH2N1 sl2 s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- DAC drivers: D = s, DB = sb, crossing low ----
+* ---- DAC DRIVERS ----
+* D = s, DB = sb, crossing low
 * dn = NOR(sb, DB): D may rise only once DB is low; dbn = NOR(s, D): DB may rise only once D is low.
 * The falling output goes first (two inverters after its NOR), the rising one waits for it and then
 * for its own NOR and two inverters: both are low for about three gate delays.
@@ -94,7 +83,8 @@ XD5N dbnb dbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 XD6P DB dbnb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XD6N DB dbnb VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
 
-* ---- BS = not sb = D's value, for the decimator (about 20 fF) ----
+* ---- BS ----
+* BS = not sb = D's value, for the decimator (about 20 fF)
 XBSP BS sb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XBSN BS sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
 

@@ -33,6 +33,22 @@ def test_weighting_is_a_triangle_not_a_box():
     assert value == pytest.approx(-0.748, abs=0.002)      # a box would give -0.5
 
 
+def test_early_mean_is_flat_over_the_64_clocks_after_settling():
+    settle = [0] * 64
+    assert mean.early_mean(settle + [1] * 64 + [0] * 192) == pytest.approx(1.0)
+    assert mean.early_mean(settle + [1, 1, 1, 1, 0] * 52) == pytest.approx((52 - 12) / 64)
+    # a loop that regulates 32 clocks late: stuck at 1 for 32 bits, then 0.8; the triangle mean
+    # barely moves, the early mean does
+    late = [1] * (64 + 32) + ([1] * 9 + [0]) * 23
+    assert mean.bitstream_mean(late) - 0.8 < 0.02
+    assert mean.early_mean(late) > 0.88
+    assert mean.early_mean(-1 * (2 * np.array(late) - 1)) == pytest.approx(-mean.early_mean(late))
+    with pytest.raises(ValueError):
+        mean.early_mean([1] * 100)
+    with pytest.raises(ValueError):
+        mean.early_mean([1, 0, 2] * 60)
+
+
 def test_bad_input_fails():
     with pytest.raises(ValueError):
         mean.bitstream_mean([1, 0] * 100)          # too short
@@ -67,8 +83,10 @@ def test_post_script_prints_the_mean(tmp_path, capsys):
     _write_run(tmp_path, [1] * 64 + [1, 1, 1, 0, 1] * 52)
     post_mean.main([str(tmp_path)])
     out = capsys.readouterr().out
-    assert out.startswith("mean = ")
-    assert float(out.split("=")[1]) == pytest.approx(0.6, abs=0.01)
+    lines = out.splitlines()
+    assert lines[0].startswith("mean = ") and lines[1].startswith("early = ")
+    assert float(lines[0].split("=")[1]) == pytest.approx(0.6, abs=0.01)
+    assert float(lines[1].split("=")[1]) == pytest.approx(0.6, abs=0.04)
 
 
 def test_post_script_fails_on_missing_or_garbled_input(tmp_path):

@@ -27,6 +27,25 @@ def bitstream_mean(bits, settle=SETTLE, window=WINDOW):
     return float(triangle(window) @ bits[settle:settle + window])
 
 
+EARLY = 64
+
+
+def early_mean(bits, settle=SETTLE, length=EARLY):
+    """Flat mean of +-1 bits (0/1 mapped to -1/+1) over the `length` clocks right after `settle`
+    clocks: the triangle-weighted mean gives these clocks little weight, so a loop that regulates
+    late shows here first."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1 or not np.all(np.isin(bits, (-1.0, 0.0, 1.0))):
+        raise ValueError("bits must be a list of 0/1 or -1/+1 values")
+    if np.all(np.isin(bits, (0.0, 1.0))):
+        bits = 2 * bits - 1
+    elif np.any(bits == 0):
+        raise ValueError("bits mix 0 with -1")
+    if len(bits) < settle + length:
+        raise ValueError(f"{len(bits)} bits: the early mean needs {settle + length}")
+    return float(bits[settle:settle + length].mean())
+
+
 def sample_bits(time, volts, vdd, first_edge, period, count, phase=0.0):
     """The logic level of a waveform at time first_edge + (k + phase) * period for k < count,
     as 0/1 against vdd/2. A level more than 10 % of vdd away from both rails is no bit: it raises."""

@@ -1,7 +1,8 @@
 """signoff post script of the whole-modulator benches. From $SIGNOFF_DIR (or the folder given) it
 reads bs.txt, the deck's wrdata of v(bs), and run.log, where the deck printed t_first (the first
 clock edge at which a bit is read, after start-up), tclk_s and vdd_v; it prints `mean = ...`, the
-specification's triangle-weighted mean of the 64 + 256 bits read at those rising edges."""
+specification's triangle-weighted mean of the 64 + 256 bits read at those rising edges, and
+`early = ...`, the flat mean of the 64 bits right after the 64 settling bits."""
 
 import os
 import pathlib
@@ -10,7 +11,7 @@ import sys
 
 import numpy as np
 
-from .mean import SETTLE, WINDOW, bitstream_mean, sample_bits
+from .mean import SETTLE, WINDOW, bitstream_mean, early_mean, sample_bits
 
 
 def read_wrdata(path):
@@ -53,6 +54,7 @@ def main(argv=None):
     time, volts = read_wrdata(folder / "bs.txt")
     bits = sample_bits(time, volts, settings["vdd_v"], settings["t_first"], settings["tclk_s"], SETTLE + WINDOW)
     print(f"mean = {bitstream_mean(bits):.6f}")
+    print(f"early = {early_mean(bits):.6f}")
 
 
 if __name__ == "__main__":
