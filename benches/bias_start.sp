@@ -13,6 +13,9 @@
 .include ../spice/dac1.spice
 .param vdd=1.8 vref=1.2
 .option reltol=1e-4
+* gear: the trapezoidal rule left the ammeter's reading ringing after the start-up's fast edge
+* (0.1 to 0.4 % on a settled circuit); gear damps it
+.option method=gear
 
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 VREF vref 0 dc {vref} pwl(0 0 10u {vref})

@@ -1,16 +1,16 @@
 * bias: V-to-I that sets full scale from resistor ratios, start-up, output sinks and VCM
 .subckt bias VDD VSS VREF REF IB1 IB2 IB3 IBT1 IBT2 IBC VCM
 
-* ---- REFERENCE LEG: in dac1 (its unit mpr and cascode mprc, drawn in common centroid with dac1's
-* units); it returns Iref = VREF/2 / (Rbias + Rrep) at REF, the top of Rbias, which the OTA holds
-* at vmid by driving IB1 ----
-* ---- copy leg: the same unit and cascode, same Vsd, so Icopy = Iref ----
+* ---- REFERENCE LEG: IN DAC1 (mpr under mprc, drain REF); THE OTA HOLDS REF AT vmid BY DRIVING IB1 ----
+
+* ---- COPY LEG ----
+* mpk under mpkc: copies of mpr and mprc (same sizes, same Vsd), so Icopy = Iref into the mirror
 XMPK nk IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPKC vgn VSS nk nk sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* NMOS input of the low-voltage cascode mirror: 20 source units (gate at the cascode's drain vgn)
-* and 20 cascode units at vcn. NMOS unit 3.2/16 nf=1 (0.24 uA, Vov about 0.1 V for headroom,
-* 51 um2 against flicker noise; its noise reaches only the sinks, not I1); every sink is
-* whole units of it, one instance each: the kit's nfet bins change with nf, so no fingers here
+
+* ---- NMOS MIRROR: UNITS 3.2/16 AT vgn, CASCODES 3.2/2 AT vcn ----
+* unit 3.2/16 nf=1: 0.24 uA at Vov about 0.1 V for headroom, 51 um2 for flicker; whole units, one
+* instance each (the kit's nfet bins change with nf). Input: 20 units, diode over their cascodes
 XMNDS1 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMNDS2 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMNDS3 nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
@@ -52,31 +52,21 @@ XMNDC18 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd
 XMNDC19 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMNDC20 vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 
-* ---- vcn: NMOS cascode gate, Vgs(cascode) + about 0.15 V of Vds for every source unit ----
-* mpcn: 1.6/8, 1/10 of the unit's W/L (about 0.5 uA from IB1); a bias only, no cascode
+* ---- CASCODE GATE vcn, ABOUT vgn + 0.15 V ----
+* mpcn 1.6/8: 1/10 of the unit's W/L, about 0.5 uA from IB1
 XMPCN vcn IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=8 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
-* mncn: 1.2/10 diode, about 8 times the units' current density: vcn about vgn + 0.15 V,
-* so the units sit at Vds 0.15 V at ss_cold (Vdsat 0.08 V) and a sink works down to 0.22 V
+* mncn 1.2/10 diode at about 8 x the units' density: units at Vds 0.15 V at ss_cold (Vdsat 0.08 V)
 XMNCN vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
-* ---- OTA: single-stage folded cascode, PMOS pair at 0.6 V, output IB1 (the gate line) ----
-* Its input noise enters I1 over Rbias + Rrep, doubled: the pair's gm is made large against the
-* folding sinks' and the load's (noise attempts 2 and 3 in the design notes).
-* tail: 12.8/8 nf=2 at IB1, 0.4 of the unit's W/L (about 4 uA, for the pair's gm); Vsd 0.29 V at
-* ss_cold (Vdsat 0.21 V). To first order the output current is Ip1 - Ip2, so the tail's own tie
-* to IB1 does not enter the loop
+* ---- OTA: FOLDED CASCODE, PMOS PAIR AT 0.6 V, OUTPUT IB1 ----
+* tail 12.8/8 nf=2 on IB1: about 4 uA for the pair's gm; Vsd 0.29 V at ss_cold (Vdsat 0.21 V)
 XMPT nt IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=8 nf=2 ad=3.71 as=3.71 pd=26.18 ps=26.18
-* pair 320/0.18 nf=64: near the kit's lowest |Vth| (l = 0.15 um is lowest, but its subthreshold
-* slope gives gm/Id of only 13 /V at 85 C; 0.18 um gives 17 /V) and wide, so the tail keeps 0.29 V
-* at 0.6 V input and 1.62 V; 58 um2 for flicker; wider loads REF (Rbias's node, a pole near 1 MHz)
-* and costs phase margin. Bodies at the common source.
-* mp1 (non-inverting) takes REF, mp2 (inverting) takes vmid: REF up -> IB1 up -> Iref down
+* pair 320/0.18 nf=64: gm/Id 17 /V at 85 C (13 at l 0.15), 58 um2 for flicker, low |Vth| for the
+* tail's room; mp1 takes REF, mp2 vmid (REF up -> IB1 up -> Iref down); bodies at the source
 XMP1 f1 REF nt nt sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 ad=92.8 as=92.8 pd=640.6 ps=640.6
 XMP2 f2 vmid nt nt sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=64 ad=92.8 as=92.8 pd=640.6 ps=640.6
-* folding sinks: 6 of 6.4/20 at vgn a side (about 2.6 uA: 2 uA of the pair + 0.6 uA up each branch,
-* 0.73 uA at ss_cold, 0.5 uA at ff_hot); 128 um2 each against flicker, as few as carry the pair, since
-* their gm (at vgn's Vov of 0.1 V) adds to the input noise as (gm_sink/gm_pair)^2. Their cascodes
-* at vcn; f1, f2 sit about 0.16 to 0.22 V up, alike, so the pair's Vsd matches on both sides
+* folding sinks 6 x 6.4/20 at vgn a side, about 2.6 uA (the pair's 2 and 0.6 up each branch): as
+* few as carry the pair, as their gm adds (gm_sink/gm_pair)^2 to the input noise; cascodes at vcn
 XMF1S1 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XMF1S2 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XMF1S3 f1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=20 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
@@ -97,26 +87,35 @@ XMF2C1 IB1 vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=
 XMF2C2 IB1 vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMF2C3 IB1 vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMF2C4 IB1 vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-* PMOS load mirror 4/8 (the branch current): ml is the diode side, IB1 the output; 32 um2 for
-* flicker, no larger: its gates set the mirror pole, which a larger load brings near the crossover
+* load mirror 4/8: 32 um2 for flicker, no larger, as its gates set the mirror pole
 XMPL1 ml ml VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPL2 IB1 ml VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* compensation: dominant pole at IB1, to VDD (the sources' reference), 100x100 um: about 20 pF,
-* with the gates of the four 40/20 units on IB1 (dac1's two: 8.4 pF) a crossover near 0.5 MHz,
-* under the pole at REF:
-* pm 60 deg at ss_cold (bias_loop)
+* Cc 100x100 um, about 20 pF from IB1 to VDD: with dac1's gates, crossover near 0.5 MHz, under REF's pole
 XCC IB1 VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* ---- start-up: a kick on the supply ramp, nothing drawn once running ----
-* csu couples su up with VDD while the bias is off; msu then pulls IB1 down, the PMOS legs
-* conduct, vgn rises and msd discharges su and holds it at VSS (msd on, nothing to sink):
-* no static current. csu 15x15 um (0.45 pF) against about 10 fF on su.
-XCSU su VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* msu 1/1: pulls IB1 under the 2.6 uA (the folding sinks' current) that the OTA can push up
-XMSU IB1 su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSD su vgn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- START-UP: su HIGH WHILE THE MIRROR CARRIES LITTLE; A SLEW AID WHILE REF IS FAR BELOW vmid ----
+* su's pull-up: 8 x 0.42/20 in series, gates at VSS: 39 nA (ss_cold) to 105 nA (ff_hot), all the
+* start-up draws once running, none in Iref's path; no longer, so su rises soon after a 10 us ramp
+XMPS1 ps1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS2 ps2 VSS ps1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS3 ps3 VSS ps2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS4 ps4 VSS ps3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS5 ps5 VSS ps4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS6 ps6 VSS ps5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS7 ps7 VSS ps6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPS8 su VSS ps7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* msd: two mirror units on vgn, Iref/10 against the pull-up: su falls once the mirror carries about
+* 6 to 24 % of its current (ss_rclow to ff_rchigh); once running su sits under 17 mV
+XMSD1 su vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XMSD2 su vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* msu 1/2: tens of uA from IB1 with su high, more than the OTA can push up; off once running
+XMSU IB1 su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* msa 1/1 on f1, which rises only while REF sits tens of mV under vmid (mp1 carrying more than its
+* folding sinks): pulls IB1 down as the OTA's low current can't; at f1's 0.23 V once running it
+* moves Iref by 0.002 % at ff_hot
+XMSA IB1 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- output sinks (units of 3.2/16 at vgn, cascode units 3.2/2 at vcn) ----
+* ---- OUTPUT SINKS: MIRROR UNITS AT vgn, CASCODE UNITS AT vcn ----
 * IBT1 = Iref: 20 units
 XMOT1S1 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMOT1S2 not1 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
@@ -185,7 +184,8 @@ XMO2C2 IB2 vcn no2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd
 XMO3S1 no3 vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XMO3C1 IB3 vcn no3 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 
-* ---- VCM = 0.75*VREF: 8 equal segments of 0.35/80 (about 80 kohm each, 1.9 uA from VREF) ----
+* ---- VCM = 0.75 VREF ----
+* 8 equal segments of 0.35/80, about 80 kohm each (1.9 uA from VREF)
 XRV1 VREF v1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XRV2 v1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XRV3 VCM v3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
@@ -194,10 +194,10 @@ XRV5 v4 v5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XRV6 v5 v6 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XRV7 v6 v7 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XRV8 v7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80
-* decoupling of VCM (the CMFB gates kick it): 32x32 um, about 2 pF
+* decoupling 32x32 um, about 2 pF: the CMFB gates kick VCM
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* ---- Rbias: N = 48 R1 units in series, top at REF ----
+* ---- RBIAS: 48 R1 UNITS IN SERIES, TOP AT REF ----
 XRB1 REF rb1 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
@@ -246,7 +246,7 @@ XRB45 rb44 rb45 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRB46 rb45 rb46 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRB47 rb46 rb47 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRB48 rb47 rr0 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
-* ---- Rrep: 48 copies of inmux's SWN (nfet 20/0.5 nf=4, gate at VDD), at the ground end ----
+* ---- RREP: 48 COPIES OF INMUX'S SWN (20/0.5 nf=4, GATE AT VDD) AT THE GROUND END ----
 XMRR1 rr0 VDD rr1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
 XMRR2 rr1 VDD rr2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
 XMRR3 rr2 VDD rr3 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
@@ -295,7 +295,7 @@ XMRR45 rr44 VDD rr45 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 p
 XMRR46 rr45 VDD rr46 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
 XMRR47 rr46 VDD rr47 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
 XMRR48 rr47 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
-* ---- k divider: two equal strings of 48 R1 units, vmid = VREF/2 (5 uA from VREF) ----
+* ---- K DIVIDER: TWO EQUAL STRINGS OF 48 R1 UNITS, vmid = VREF/2 (5 uA FROM VREF) ----
 XRKA1 VREF ka1 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRKA2 ka1 ka2 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
 XRKA3 ka2 ka3 VSS sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
