@@ -30,7 +30,11 @@ ota1_loop: the first op-amp in its RC integrator loop, DM and CM loop gain broke
 * VCM + 0.125 V while the input overdrives it, on a second ota1; the legs are alike) and leg_need_ua (1.2 x the
 * integrator's peak current: C1's current at full scale, input I1/2 plus DAC I1/2 (I1 measured on
 * DAC1's supply: it follows 1/R over the corners, as the legs' bias from IBT1 does), plus the Miller
-* capacitors' share of it and the R2 and CMFB-sense currents at 0.25 V a side; review F3).
+* capacitors' share of it and the R2 and CMFB-sense currents at 0.25 V a side; review F3),
+* iref_err_pct (the bias's Iref at the operating point against its design value VREF/2/(48 (R1 +
+* Rsw)) from a one-unit replica, as in bias_loop: pm_dm and pm_cm are given only within 3 %, so
+* that an operating point with the bias off its current, as ngspice's fallback to a transient op
+* can leave it, gives no figure).
 .include ../spice/params.spice
 .include ../spice/bias.spice
 .include ../spice/ota1.spice
@@ -60,6 +64,11 @@ VIBT ibt ibt1 0
 XL2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL5 ibt2b ibt2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* design value of Iref: one R1 unit and one SWN copy (gate at VDD) at VREF/96 (as in bias_loop)
+VRQ rq 0 {vref/96}
+XRQ rq rq1 0 sky130_fd_pr__res_high_po w={runit_w} l={runit_l}
+XMQ rq1 vdd 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
 
 * shunt source, 10 ohm a side, common mode 0 V
 VS src 0 0
@@ -147,6 +156,15 @@ set fints = "$&fint"
 let i1_op = i(VIDAC) - i(VREFM)
 let ineed = 1.2*(i1_op*(1 + v(p_cc)/v(p_c1)) + 0.25/v(p_r2) + 0.25/v(p_rs))*1e6
 set ineeds = "$&ineed"
+* the bias at its design current, or no phase-margin figure
+let iref_err_pct = (i(VREFM) + i(VRQ))/(-i(VRQ))*100
+echo "iref_err_pct = $&iref_err_pct"
+set opok = 0
+if abs(iref_err_pct) lt 3
+  set opok = 1
+else
+  echo "ota1_loop: the bias is off its design current at the operating point: no pm_dm, pm_cm"
+end
 
 * ---- DM: voltage injection, then current injection (Tian) ----
 alterparam vdm=1
@@ -179,7 +197,9 @@ if last >= 0
   let fr = (0 - mag[last])/(mag[last+1] - mag[last])
   let fc = real(exp(ln(f[last]) + fr*(ln(f[last+1]) - ln(f[last]))))/1e6
   let pm = real(180 + phs[last] + fr*(phs[last+1] - phs[last]))
-  echo "pm_dm = $&pm"
+  if $opok eq 1
+    echo "pm_dm = $&pm"
+  end
   echo "ugf_dm_mhz = $&fc"
   let fci = fc/$fints
   echo "ugf_over_fint = $&fci"
@@ -236,7 +256,9 @@ if last >= 0
   let fr = (0 - mag[last])/(mag[last+1] - mag[last])
   let fc = real(exp(ln(f[last]) + fr*(ln(f[last+1]) - ln(f[last]))))/1e6
   let pm = real(180 + phs[last] + fr*(phs[last+1] - phs[last]))
-  echo "pm_cm = $&pm"
+  if $opok eq 1
+    echo "pm_cm = $&pm"
+  end
   echo "ugf_cm_mhz = $&fc"
 else
   echo "no 0 dB crossing in the CM loop gain: no pm_cm figure"

@@ -4,7 +4,12 @@ ota2_loop: OTA2 in its RC loop, loop gain in DM and CM, DC gain, output legs aga
 * output, DAC2's drains on the summing nodes (IB unpowered: its capacitance only, as a held DAC2
 * would put 0.5 uA on a node with no DC path), R3 (l = r3_l) from each output to the comparator's
 * input with DAC3 (I3 at D = 1) and the comparator (CLK low) there, and the modulator's estimated
-* wire loads. A 10 Mohm resistor across each C2 (ideal, the bench's) gives the integrator an
+* wire loads. Bias is the real block: its sink IBT2 feeds copy v's op-amp through the ammeter VIBT,
+* and F sources copy that current to copies i and c, so the op-amps' currents follow 1/R over the
+* corners as in the modulator; dac1 is there for the bias's reference leg (its outputs at a
+* summing node's level); the bias's other sinks load into small PMOS diodes; VREF from 10 ohm with
+* 10 pF; VCM from a source (the bias's own VCM is left on its decoupling capacitor).
+* A 10 Mohm resistor across each C2 (ideal, the bench's) gives the integrator an
 * operating point: 48 times R2, so the summing nodes stay at VCM (an inductor there would tie the
 * input CM to the output CM and add a latched solution with the pair starved), and its pole, near
 * 22 kHz, is two decades below the crossings that count here.
@@ -25,15 +30,17 @@ ota2_loop: OTA2 in its RC loop, loop gain in DM and CM, DC gain, output legs aga
 * output leg's bias, the smaller), leg_need_ua (1.2 x the peak current a leg must sink: OTA1's
 * 0.125 V a side through R2 plus I2/2, times (1 + (Cc + C at the output)/C2) for the Miller and load
 * capacitors that follow the same slope, plus I3 through R3, plus 0.25 V over the 1 Mohm sense
-* resistor), iota2_ua (one op-amp's VDD current, its IBT diode included).
+* resistor; the R2, I2 and I3 terms scaled by the bias's Iref over its nominal i1/2, as all three
+* follow 1/R with the legs' own bias), iref_ua (the bias's reference leg), iota2_ua (one op-amp's
+* VDD current, its IBT diode included).
 .include ../spice/params.spice
+.include ../spice/bias.spice
+.include ../spice/dac1.spice
 .include ../spice/ota2.spice
 .include ../spice/dac2.spice
 .include ../spice/dac3.spice
 .include ../spice/comp.spice
 .param vcmv={0.75*vref}
-* IBT2 = Iref/5, Iref = i1/2
-.param ibt2={i1/10}
 .option method=gear
 
 VDD vdd 0 {vdd}
@@ -45,8 +52,24 @@ VO1 o1 0 {vcmv}
 VDH dh 0 {vdd}
 VDL dl 0 0
 
+* ---- bias (spice/bias.spice) with dac1 for its reference leg ----
+VREFS vref_src 0 {vref}
+RREF vref_src vref 10
+CREF vref 0 10p
+XBIAS vdd 0 vref refb ib1 ib2 ib3 ibt1 ibt2 ibc vcmb bias
+.nodeset v(refb)={vref/2} v(ib1)={vdd-1.3}
+* the reference leg's current (in dac1) through its own ammeter; dac1 at D = 1 into 13 mV
+VREFM refd refb 0
+XD1 vdd 0 dh dl d1o d1o ib1 refd dac1
+VD1O d1o 0 0.013
+XL1 ibt1 ibt1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL6 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IBT2 into copy v's op-amp through the ammeter VIBT; F sources copy it to copies i and c
+VIBT ibtv ibt2 0
+
 * ---- copy v: DM voltage injection at the outputs ----
-IBTV ibtv 0 {ibt2}
 XOTAV vdd vss spv snv apv anv vcm ibtv ota2
 VZPV o2pv apv dc 0 ac 1
 VZNV o2nv anv dc 0 ac 1 180
@@ -70,7 +93,7 @@ CWCPV cpv 0 5f
 CWCNV cnv 0 5f
 
 * ---- copy i: DM current injection at the outputs ----
-IBTI ibti 0 {ibt2}
+FBTI ibti 0 VIBT 1
 XOTAI vdd vss spi sni api ani vcm ibti ota2
 VAPI api npi 0
 VANI ani nni 0
@@ -99,7 +122,7 @@ CWCNI cni 0 5f
 
 * ---- copy c: CM loop, injection in series with VCM ----
 VDDC vddc 0 {vdd}
-IBTC ibtc 0 {ibt2}
+FBTC ibtc 0 VIBT 1
 VCMC vcmc 0 dc {vcmv} ac 1
 XOTAC vddc vss spc snc o2pc o2nc vcmc ibtc ota2
 XR2PC o1 spc vss sky130_fd_pr__res_high_po w=0.35 l={r2_l}
@@ -126,6 +149,7 @@ CWCNC cnc 0 5f
 .csparam c2x={c2}
 .csparam i2x={i2}
 .csparam i3x={i3}
+.csparam i1x={i1}
 
 .control
 set num_threads=1
@@ -148,14 +172,18 @@ let leg_ua = leg_p * 1e6
 if leg_n lt leg_p
   let leg_ua = leg_n * 1e6
 end
-* the peak current a leg must sink (see the header): Cc = 0.14 pF, about 50 fF more at the output
-let icap = 0.125 / r2x + i2x / 2
-let leg_need_ua = 1.2 * (icap * (1 + (0.14e-12 + 50e-15) / c2x) + i3x + 0.25 / 1e6) * 1e6
+* the peak current a leg must sink (see the header): Cc = 0.14 pF, about 50 fF more at the output;
+* R2, I2 and I3 follow 1/R as the bias's Iref does
+let iref_ua = i(VREFM) * 1e6
+let kr = i(VREFM) / (i1x / 2)
+let icap = kr * (0.125 / r2x + i2x / 2)
+let leg_need_ua = 1.2 * (icap * (1 + (0.14e-12 + 50e-15) / c2x) + kr * i3x + 0.25 / 1e6) * 1e6
 let iota2_ua = -i(VDDC) * 1e6
 echo "vocm_err_mv = $&vocm_err_mv"
 echo "leg_ua = $&leg_ua"
 echo "leg_need_ua = $&leg_need_ua"
 echo "iota2_ua = $&iota2_ua"
+echo "iref_ua = $&iref_ua"
 
 ac dec 40 1 1e9
 * DM return ratio (Middlebrook, from the voltage and current injections)
