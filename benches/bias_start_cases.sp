@@ -7,8 +7,8 @@
 *      after the supply's ramp is long over); the event is VREF's arrival (51 us).
 *   3: VDD and VREF ramp in 10 us while a bench switch (1 ohm) holds IB1 at VDD, the zero-current
 *      state; the switch opens at 50 us, the event.
-* Figure err_pct: the largest |I1 - I1_design| / I1_design over 20 us to 30 us after the event, in %,
-* where I1 is dac1's current into OUTP and I1_design = 2 VREF/2/(48 (R1 + Rsw)) from a one-unit
+* Figure err_pct: the largest |I1 - I1_design| / I1_design over 20 us to 30 us after the event,
+* in %, where I1 is dac1's current into OUTP and I1_design = 2 VREF/2/(48 (R1 + Rsw)) from a one-unit
 * replica here (one R1 unit and one SWN copy at VREF/96, as in bias_loop). A bias that stays off
 * gives about 100, one that rings or creeps through the window its worst point. Also printed:
 * i1_design_ua, i1_ua (I1 at the window's end), t_1pct_us (the last time after the event at which
@@ -26,6 +26,7 @@
 .param tvb={case == 1 ? 1m : (case == 2 ? 51u : 10u)}
 .param vhold={case == 3 ? 1 : 0}
 .param twin=20u tstop={tev + twin + 10u}
+* gear: the trapezoidal rule left the ammeter's reading ringing, undamped, after the switch's step
 .option reltol=1e-4 method=gear
 
 VDD vdd 0 dc {vdd} pwl(0 0 {tvdd} {vdd})

@@ -1,7 +1,7 @@
 * bias: V-to-I that sets full scale from resistor ratios, start-up, output sinks and VCM
 .subckt bias VDD VSS VREF REF IB1 IB2 IB3 IBT1 IBT2 IBC VCM
 
-* ---- REFERENCE LEG: IN DAC1 (mpr under mprc, drain REF); THE OTA HOLDS REF AT vmid BY DRIVING IB1 ----
+* ---- REFERENCE LEG: IN DAC1 (mpr under mprc, drain REF); THE OTA HOLDS REF AT vmid VIA IB1 ----
 
 * ---- COPY LEG ----
 * mpk under mpkc: copies of mpr and mprc (same sizes, same Vsd), so Icopy = Iref into the mirror
@@ -90,10 +90,11 @@ XMF2C4 IB1 vcn f2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=
 * load mirror 4/8: 32 um2 for flicker, no larger, as its gates set the mirror pole
 XMPL1 ml ml VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPL2 IB1 ml VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Cc 100x100 um, about 20 pF from IB1 to VDD: with dac1's gates, crossover near 0.5 MHz, under REF's pole
+* Cc 100x100 um, about 20 pF from IB1 to VDD: with the units' gates, crossover near 0.5 MHz, under
+* REF's pole
 XCC IB1 VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* ---- START-UP: su HIGH WHILE THE MIRROR CARRIES LITTLE; A SLEW AID WHILE REF IS FAR BELOW vmid ----
+* ---- START-UP: su HIGH WHILE THE MIRROR CARRIES LITTLE; SLEW AID WHILE REF IS FAR UNDER vmid ----
 * su's pull-up: 8 x 0.42/20 in series, gates at VSS: 39 nA (ss_cold) to 105 nA (ff_hot), all the
 * start-up draws once running, none in Iref's path; no longer, so su rises soon after a 10 us ramp
 XMPS1 ps1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -111,8 +112,8 @@ XMSD2 su vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=
 * msu 1/2: tens of uA from IB1 with su high, more than the OTA can push up; off once running
 XMSU IB1 su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * msa 1/1 on f1, which rises only while REF sits tens of mV under vmid (mp1 carrying more than its
-* folding sinks): pulls IB1 down as the OTA's low current can't; at f1's 0.23 V once running it
-* moves Iref by 0.002 % at ff_hot
+* folding sinks): pulls IB1 down as the OTA's low current can't; off at f1's 0.15 to 0.23 V once
+* running. The whole start-up moves Iref by 0.002 % at ff_hot
 XMSA IB1 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- OUTPUT SINKS: MIRROR UNITS AT vgn, CASCODE UNITS AT vcn ----
