@@ -43,7 +43,7 @@ bench:
 	$(SIGNOFF) sim signoff/meret_shunt.toml $(B) --corner $(or $(C),tt)
 
 # The specification's crossings (outside CI): each block's shortest bench at the crossing corners
-CROSSING_BENCHES := bias_loop bias_start blk_inmux ota1_loop ota1_start blk_dac1 ota2_loop blk_dac23 blk_comp blk_retime
+CROSSING_BENCHES := bias_loop bias_start bias_start_cases blk_inmux ota1_loop ota1_start blk_dac1 ota2_loop blk_dac23 blk_comp blk_retime
 CROSSING_CORNERS := ff_hot_lowv,ss_cold_highv,ss_rclow,ff_rchigh
 crossings:
 	@mkdir -p build
