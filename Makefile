@@ -62,7 +62,7 @@ blocks: venv
 
 # The specification's crossings (outside CI): each block's shortest bench, and the whole modulator from
 # the adverse start, at the crossing corners
-CROSSING_BENCHES := bias_loop bias_start blk_inmux ota1_loop ota1_start blk_dac1 ota2_loop blk_dac23 blk_comp blk_retime blk_ovld
+CROSSING_BENCHES := bias_loop bias_start bias_start_cases blk_inmux ota1_loop ota1_start blk_dac1 ota2_loop blk_dac23 blk_comp blk_retime blk_ovld
 CROSSING_CORNERS := ff_hot_lowv,ss_cold_highv,ss_rclow,ff_rchigh
 crossings: venv
 	@mkdir -p build
