@@ -5,7 +5,7 @@
 #   make test     the Python tests only
 #   make bench B=ota1_loop [C=tt]   one bench at one corner, while designing
 #   make blocks   the block benches (blk_*) at the three corners
-#   make crossings, make testmode-change   runs outside CI, whose results are recorded in doc/
+#   make crossings, make recovery, make testmode-change   runs outside CI, recorded in doc/design-notes.md
 # The Python packages (requirements.txt) go into a virtual environment, build/venv, made on first use;
 # every command below, signoff's post scripts too, runs with it first on PATH.
 
@@ -68,3 +68,16 @@ crossings: venv
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) | tee build/crossings.log
 	$(SIGNOFF) sim signoff/crossings/crossings.toml mod_adverse mod_overload --corner $(CROSSING_CORNERS) --at vin_d=0.02,-0.02 | tee build/crossings_mod.log
+
+# Overload recovery over the detector's cycle (outside CI): mod_overload at +20 mV (the deck's own
+# vin_d) with the start-up allowance, and so the moment the input returns from +30 mV, moved across
+# one 64-clock cycle of the detector (9.8 us) in steps of about 10 clocks
+RECOVERY_STARTS := 8e-6,9.5e-6,11e-6,12.5e-6,14e-6,15.5e-6,17e-6
+recovery: venv
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/meret_shunt.toml mod_overload --corner tt,ss_cold,ff_hot --at tstart=$(RECOVERY_STARTS) --out build/recovery | tee build/recovery.log
+
+# TEST switched during a run (outside CI): normal to test mode and back, one whole-modulator run at tt
+testmode-change: venv
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/meret_shunt.toml mod_testchange --corner tt --out build/testmode_change | tee build/testmode_change.log

@@ -1,6 +1,6 @@
 * mod_adverse: the whole modulator at vin_d (the rows run +20 mV and -20 mV, ideal mean +-0.8) from
 * the adverse start: the loop must regulate within the start-up and the 64 settling clocks
-.param vin_d=20m vcm=0 test=0 vpre={vin_d}
+.param vin_d=20m vcm=0 test=0 test0=0 test2=0 nwin=1 vpre={vin_d}
 * adverse start (review of the first cut, R1): both integrators at the rail in the input's own
 * direction (x1 = V(o1p) - V(o1n) and x2 = V(o2n) - V(o2p) with the sign of vin_d) and the latches
 * holding the decision against it (Q = 0 for a positive input), the state that a power-up or a surge

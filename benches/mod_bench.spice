@@ -1,6 +1,8 @@
 * The whole-modulator bench, shared by the mod_* decks: each deck sets vin_d (the differential input
 * over the specification's window), vpre (the input before it), vcm (the input common mode, the
-* shunt's ground offset) and test (0 or 1), gives the start state, then includes this file.
+* shunt's ground offset), test0 and test (TEST before and after the step into the window), nwin (1, or
+* 2 for a second window after a second step to test2) and dq (D at the start), gives the start state,
+* then includes this file.
 *
 * What the bench stands for: a low-side shunt (the sources below) reaches the pins through 10 ohm a
 * side and 2 pF of pin and routing capacitance; VREF comes from a 1.2 V bench reference through 10 ohm
@@ -29,7 +31,7 @@
 .param tstart=8u tck0={tclk/4}
 .param kfirst={ceil((tstart - tck0) / tclk)}
 .param t_first_p={tck0 + 1n + kfirst * tclk}
-.param tstop={t_first_p + 321 * tclk}
+.param tstop={t_first_p + 321 * nwin * tclk}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -49,7 +51,11 @@ CINN inn 0 2p
 
 VCLK clk_src 0 PULSE(0 {vdd} {tck0} 2n 2n {tclk / 2 - 2n} {tclk})
 RCLK clk_src clk 50
-VTEST test_src 0 {test * vdd}
+* TEST: test0 until the step, test after it; with nwin = 2, test2 from a second step 321 clocks later
+* (a second window of 64 + 256 clocks follows it)
+.param t_step2={t_step + 321 * tclk}
+VTEST test_src 0 PWL(0 {test0 * vdd} {t_step} {test0 * vdd} {t_step + 2n} {test * vdd}
++ {t_step2} {test * vdd} {t_step2 + 2n} {test2 * vdd})
 RTEST test_src test 50
 
 xdut vdd vss vref clk test inp inn bs modulator
@@ -71,12 +77,13 @@ CBS bs 0 20f
 .tran 1n {tstop} 0 5n
 * constant vectors for the post script (python/meret/post_mean.py), which reads them from the log
 .csparam t_first={t_first_p}
+.csparam t_second={nwin > 1 ? t_first_p + 321 * tclk : 0}
 .csparam tclk_s={tclk}
 .csparam vdd_v={vdd}
 
 .control
 set num_threads=1
-save v(bs) i(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.ovl)
+save v(bs) i(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.ovl) v(xdut.cp) v(xdut.cn)
 run
 * supply current over the 320 clocks of the mean
 let t_end = t_first + 320 * tclk_s
@@ -91,8 +98,14 @@ meas tran x1_pk_v max ax1 from=$&t_win to=$&t_end
 meas tran ovl_max max v(xdut.ovl) from=$&t_win to=$&t_end
 let ovl_win = ovl_max / vdd_v
 print x1_pk_v ovl_win
+* the higher comparator input's room below VDD over the whole run, start included (review R3)
+let cpn = (v(xdut.cp) + v(xdut.cn)) / 2 + abs(v(xdut.cp) - v(xdut.cn)) / 2
+meas tran cmp_max max cpn
+let cmp_room_mv = (vdd_v - cmp_max) * 1000
+print cmp_room_mv
 print idd_ua
 print t_first
+print t_second
 print tclk_s
 print vdd_v
 wrdata bs.txt v(bs)

@@ -89,6 +89,22 @@ def test_post_script_prints_the_mean(tmp_path, capsys):
     assert float(lines[1].split("=")[1]) == pytest.approx(0.6, abs=0.04)
 
 
+def test_post_script_reads_a_second_window(tmp_path, capsys):
+    period, first = 153.8e-9, 2e-6
+    bits = [1] * 64 + [1, 1, 1, 0, 1] * 52 + [1] + [0] * 64 + [0, 0, 0, 0, 1] * 52
+    second = first + 321 * period
+    _write_run(tmp_path, bits, period=period, t_first=first, log_extra=f"t_second = {second:e}\n")
+    post_mean.main([str(tmp_path)])
+    lines = capsys.readouterr().out.splitlines()
+    values = dict(line.split(" = ") for line in lines)
+    assert float(values["mean"]) == pytest.approx(0.6, abs=0.01)
+    assert float(values["mean2"]) == pytest.approx(-0.6, abs=0.01)
+    # no second window where t_second is 0
+    _write_run(tmp_path, bits, period=period, t_first=first, log_extra="t_second = 0\n")
+    post_mean.main([str(tmp_path)])
+    assert "mean2" not in capsys.readouterr().out
+
+
 def test_post_script_fails_on_missing_or_garbled_input(tmp_path):
     with pytest.raises(OSError):
         post_mean.main([str(tmp_path)])

@@ -2,7 +2,8 @@
 reads bs.txt, the deck's wrdata of v(bs), and run.log, where the deck printed t_first (the first
 clock edge at which a bit is read, after start-up), tclk_s and vdd_v; it prints `mean = ...`, the
 specification's triangle-weighted mean of the 64 + 256 bits read at those rising edges, and
-`early = ...`, the flat mean of the 64 bits right after the 64 settling bits."""
+`early = ...`, the flat mean of the 64 bits right after the 64 settling bits; where the log gives a
+t_second above 0 (a second window), `mean2 = ...` and `early2 = ...` of the bits read from it."""
 
 import os
 import pathlib
@@ -35,7 +36,7 @@ def read_wrdata(path):
 def read_settings(path):
     settings = {}
     for line in pathlib.Path(path).read_text().splitlines():
-        match = re.match(r"\s*(t_first|tclk_s|vdd_v)\s*=\s*(\S+)", line)
+        match = re.match(r"\s*(t_first|t_second|tclk_s|vdd_v)\s*=\s*(\S+)", line)
         if match:
             try:
                 settings[match[1]] = float(match[2])
@@ -55,6 +56,10 @@ def main(argv=None):
     bits = sample_bits(time, volts, settings["vdd_v"], settings["t_first"], settings["tclk_s"], SETTLE + WINDOW)
     print(f"mean = {bitstream_mean(bits):.6f}")
     print(f"early = {early_mean(bits):.6f}")
+    if settings.get("t_second", 0.0) > 0:
+        bits = sample_bits(time, volts, settings["vdd_v"], settings["t_second"], settings["tclk_s"], SETTLE + WINDOW)
+        print(f"mean2 = {bitstream_mean(bits):.6f}")
+        print(f"early2 = {early_mean(bits):.6f}")
 
 
 if __name__ == "__main__":
