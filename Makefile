@@ -4,13 +4,14 @@
 #   make params   regenerate spice/params.spice with the loop solver
 #   make test     the Python tests only
 #   make bench B=ota1_loop [C=tt]   one bench at one corner, while designing
+#   make layout-ota1   OTA1's layout, build/layout/ota1.gds
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all mod check test signoff params bench crossings blocks
+.PHONY: all mod check test signoff params bench crossings blocks layout-ota1
 all: mod
 
 mod:
@@ -18,6 +19,14 @@ mod:
 	$(SIGNOFF) sim signoff/meret_shunt.toml mod_dc --corner tt > build/mod_dc.tt.log 2>&1 || { cat build/mod_dc.tt.log; exit 1; }
 	@sed -n 's/^mod_dc tt: .*idd_ua=\([-0-9.e+]*\).*mean=\([-0-9.e+]*\).*/bitstream mean at +10 mV (ideal 0.4), tt: \2\nsupply current, tt: \1 uA/p' build/mod_dc.tt.log | grep . \
 	  || { cat build/mod_dc.tt.log; echo "make: the modulator gave no mean"; exit 1; }
+
+# OTA1's layout (Magic, the kit's generators): build/layout/ota1.gds
+MAGIC ?= magic
+layout-ota1:
+	@mkdir -p build/layout && rm -f build/layout/ota1.gds
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ota1.tcl > ota1.log 2>&1 \
+	  || { cat ota1.log; exit 1; }
+	@test -s build/layout/ota1.gds || { cat build/layout/ota1.log; echo "make: no build/layout/ota1.gds"; exit 1; }
 
 params:
 	cd python && $(PYTHON) -m meret.solver --out ../spice/params.spice $(SOLVER_ARGS)

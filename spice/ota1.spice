@@ -166,16 +166,26 @@ XM11N_9 on2 IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 
 * ---- Miller compensation: Cc with its nulling resistor, xn -> OUTP and xp -> OUTN ----
 XRCP xn kcp VSS sky130_fd_pr__res_high_po w=1.41 l=17
-XCCP1 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCCP2 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCCP1 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
+XCCP2 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
+XCCP3 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
+XCCP4 kcp OUTP sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
 XRCN xp kcn VSS sky130_fd_pr__res_high_po w=1.41 l=17
-XCCN1 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCCN2 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCCN1 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
+XCCN2 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
+XCCN3 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
+XCCN4 kcn OUTN sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
 
 * ---- CMFB ----
 * sense: OUTP and OUTN to vcms
-XRSP OUTP vcms VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XRSN OUTN vcms VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XRSP1 OUTP rsp1 VSS sky130_fd_pr__res_high_po w=0.35 l=99.27
+XRSP2 rsp1 rsp2 VSS sky130_fd_pr__res_high_po w=0.35 l=99.27
+XRSP3 rsp2 rsp3 VSS sky130_fd_pr__res_high_po w=0.35 l=99.27
+XRSP4 rsp3 vcms VSS sky130_fd_pr__res_high_po w=0.35 l=99.27
+XRSN1 OUTN rsn1 VSS sky130_fd_pr__res_high_po w=0.35 l=99.27
+XRSN2 rsn1 rsn2 VSS sky130_fd_pr__res_high_po w=0.35 l=99.27
+XRSN3 rsn2 rsn3 VSS sky130_fd_pr__res_high_po w=0.35 l=99.27
+XRSN4 rsn3 vcms VSS sky130_fd_pr__res_high_po w=0.35 l=99.27
 XCSP OUTP vcms sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCSN OUTN vcms sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * error amplifier: NMOS pair on one plain NMOS unit (2.5 uA)
