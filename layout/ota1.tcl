@@ -325,28 +325,19 @@ foreach {x ytop} [list -5 1.0 5 1.0 -16 -9.2] {
     vw m3 $x $ytop [expr {$Yb + $dTL}] 0.6
 }
 
-# ---- NMOS LOADS (y = -64.1): 7 degenerated units a side and the vbn diodes, each over its resistor ----
+# ---- NMOS LOADS (y = -64.1): 7 degenerated units a side and the vbn diodes ----
 # units by slot: A = xn load, B = xp load, C = vbn diode; pair cells share the drain (middle column)
 set YL -64.1
-set YR -115.55
 set slots {LA1 1 A LB1 2 B LA2 2 A LB2 2 B LC 2 C LA3 2 A LB3 2 B LA4 2 A LB4 1 B}
 set xx -175.835
-set n 0
+set srcx {}
 foreach {i nf dev} $slots {
     set h [expr {$nf == 1 ? 10.98 : 21.125}]
     set xx [expr {$xx + $h}]
     mos $i nfet 10 20 $nf $xx $YL [expr {$i eq "LB4"}] {viagt 100}
     set xx [expr {$xx + $h + 1.5}]
     if {$nf == 1} {set srcs 0; set drn 1} else {set srcs {0 2}; set drn 1}
-    # sources: each down (m2) to its own resistor's top pad
-    foreach k $srcs {
-        set c [col $i $k]
-        res R$n 0p35 85 $c $YR 0
-        incr n
-        via 1 $c [expr {$YL - 4.0}]
-        via 1 $c [expr {$YR + 43.5}]
-        vw m2 $c [expr {$YL - 4.0}] [expr {$YR + 43.5}] 0.26
-    }
+    foreach k $srcs {lappend srcx [col $i $k]}
     set c [col $i $drn]
     switch $dev {
         A {via 1 $c [expr {$YL + 2.5}]}
@@ -361,17 +352,41 @@ hw m1 [gty LC] [expr {[fgx LA1 0] - 9.5}] [expr {[fgx LB4 0] + 9.5}] 0.23
 hw m1 [grt LC] [expr {$xl - 1.0}] [expr {$xr + 1.0}] 0.23
 hw m2 [expr {$YL + 2.5}] $xl $xr 1.2
 hw m2 [expr {$YL - 0.5}] $xl $xr 1.2
-# resistors' bottom pads on the VSS rail
-set yb [expr {$YR - 43.5}]
-rect m1 [expr {$xl - 1.0}] [expr {$yb - 2.0}] [expr {$xr + 1.0}] [expr {$yb - 0.6}]
-hw m2 [expr {$yb - 1.3}] [expr {$xl - 1.0}] [expr {$xr + 1.0}] 1.2
-for {set x2 [expr {$xl}]} {$x2 < $xr} {set x2 [expr {$x2 + 10.0}]} {via 1 $x2 [expr {$yb - 1.3}]}
-pin VSS m1 0 [expr {$yb - 1.3}]
-# guard line to the rail at both ends
+
+# ---- DEGENERATION RESISTORS: 16 w 0.35 l 85 strips side by side under the row, one dummy each side ----
+# strip k (1..16) takes the k-th source from the left, so the strips keep the units' A/B order; the
+# left ends take the sources (m3 down from each, m2 along the strip), the right ends VSS (m1 bar)
+set Yarr -80.0
+place RL sky130_fd_pr__res_high_po_0p35 0 $Yarr 90 {l 85 nx 18 guard 0}
+proc ly {k} {global Yarr; expr {$Yarr + ($k - 8.5)*0.83}}
+set xlp -43.5
+set xrp 43.5
+set k 1
+foreach c $srcx {
+    set y [ly $k]
+    v12 $c [expr {$YL - 4.0}]
+    vw m3 $c [expr {$YL - 4.0}] $y 0.4
+    via 2 $c $y
+    via 1 $xlp $y
+    hw m2 $y [expr {min($c,$xlp) - 0.2}] [expr {max($c,$xlp) + 0.2}] 0.3
+    incr k
+}
+rect m1 [expr {$xrp - 0.9}] [expr {[ly 0] - 0.125}] [expr {$xrp + 0.9}] [expr {[ly 17] + 0.125}]
+# dummies: an m2 line over each joins its ends
+foreach k {0 17} {
+    via 1 $xlp [ly $k]
+    via 1 $xrp [ly $k]
+    hw m2 [ly $k] $xlp $xrp 0.3
+}
+# VSS: the strips' bar and the row's guard line, on an m2 line under the array
+set yv [expr {[ly 0] - 2.0}]
+vw m1 $xrp [ly 0] $yv 1.0
+via 1 $xrp $yv
+hw m2 $yv [expr {$xl - 0.5}] [expr {$xr + 0.5}] 1.0
+pin VSS m2 0 $yv
 foreach x [list [expr {$xl - 0.5}] [expr {$xr + 0.5}]] {
     via 1 $x [grt LC]
-    via 1 $x [expr {$yb - 1.3}]
-    vw m2 $x [grt LC] [expr {$yb - 1.3}] 0.4
+    vw m2 $x [grt LC] $yv 0.4
 }
 
 # ---- xn, xp: the pair's rows, the loads, M5's gate, the clamps, the Miller resistor ----
@@ -495,11 +510,12 @@ foreach x [list [col MPC 0] [col MNBC 2]] y {-10.2 -12.2} {
 }
 
 # ---- CMFB: sense resistors, their capacitors, the error pair ----
-# 8 horizontal w 0.35 strips (l 99.27, side by side, one orientation): RSP on strips 0..3 from the
-# left end (OUTP), RSN on 4..7 from the right end (OUTN), both ending at vcms
+# 10 horizontal w 0.35 strips (l 99.27, side by side, one orientation): RSP on strips 0..3 from the
+# left end (OUTP), RSN on 4..7 from the right end (OUTN), both ending at vcms; strips -1 and 8 are
+# dummies, both ends on VSS
 set Yrs 12.5
 set lr 99.27
-place RS sky130_fd_pr__res_high_po_0p35 0 $Yrs 90 [list l $lr nx 8 guard 0]
+place RS sky130_fd_pr__res_high_po_0p35 0 $Yrs 90 [list l $lr nx 10 guard 0]
 proc sy {k} {global Yrs; expr {$Yrs + ($k - 3.5)*0.83}}
 set xpl [expr {-($lr/2.0 + 1.0)}]
 set xpr [expr {$lr/2.0 + 1.0}]
@@ -523,6 +539,13 @@ foreach {k x} [list 3 $xpl 7 $xpr] {
     via 2 $x 19.0
 }
 hw m2 19.0 $xpl $xpr 0.4
+# dummies: an m2 line over each joins its two ends, and the VSS riser at x = 0 holds them
+foreach k {-1 8} {
+    via 1 $xpl [sy $k]
+    via 1 $xpr [sy $k]
+    hw m2 [sy $k] $xpl $xpr 0.3
+    via 2 0 [sy $k]
+}
 
 # error pair and its tail: MC1 (gate vcms) left, MCT1 centre, MC2 (gate VCM) right, y = 24
 set Yc 24.0
