@@ -270,32 +270,32 @@ via 1 [col MNBC 1] -8.2
 vw m2 [col MNBC 1] -8.2 -3.3 0.26
 via 1 [col MNBC 2] -12.2
 
-# ---- INPUT PAIR: two rows of 102 fingers (w 10 l 4), common centroid ----
-# each row: f0 and f101 dummies (all terminals on tail); pairs of fingers (2j-1, 2j) share drain
-# column 2j; row A runs ABBA ... AB by pairs, row B the complement, so both devices have one centroid
-set Ya -29.5
-set Yb -43.7
+# ---- INPUT PAIR: two rows of 42 fingers (w 25 l 4), common centroid ----
+# each row: f0 and f41 dummies (all terminals on tail); pairs of fingers (2j-1, 2j) share drain
+# column 2j; row A runs ABBA ABBA ... by pairs, row B the complement, so both devices have one centroid
+set Ya -31.0
+set Yb -60.2
 # m2 tracks over each row: xp at the top, beside INP's line, and xn at the bottom, beside INN's, so
 # that the lines' coupling crosses the pair (INP to xp, INN to xn) instead of adding to each
 # device's own gate-drain capacitance; tail between them
-set dXP 3.0
+set dXP 6.0
 set dTL 0.0
-set dXN -3.0
-mos PA pfet 10 4 102 0 $Ya 0 {viagt 100}
-mos PB pfet 10 4 102 0 $Yb 0 {viagt 100}
+set dXN -6.0
+mos PA pfet 25 4 42 0 $Ya 0 {viagt 100}
+mos PB pfet 25 4 42 0 $Yb 0 {viagt 100}
 proc pairdev {row j} {
-    if {$j <= 48} {set a [expr {(($j-1) % 4) == 0 || (($j-1) % 4) == 3}]} else {set a [expr {$j == 49}]}
+    set a [expr {(($j-1) % 4) == 0 || (($j-1) % 4) == 3}]
     if {$row eq "PB"} {set a [expr {!$a}]}
     return [expr {$a ? "A" : "B"}]
 }
 foreach r {PA PB} {
     set Y [yc $r]
-    # tracks: xp at Y+3, tail at Y, xn at Y-3
-    foreach dy [list $dXN $dTL $dXP] {hw m2 [expr {$Y + $dy}] [expr {[col $r 0] - 0.4}] [expr {[col $r 102] + 0.4}] 1.6}
-    foreach k [odds 101] {via 1 [col $r $k] [expr {$Y + $dTL}]}
+    # tracks: xp at Y+6, tail at Y, xn at Y-6
+    foreach dy [list $dXN $dTL $dXP] {hw m2 [expr {$Y + $dy}] [expr {[col $r 0] - 0.4}] [expr {[col $r 42] + 0.4}] 2.0}
+    foreach k [odds 41] {via 1 [col $r $k] [expr {$Y + $dTL}]}
     via 1 [col $r 0] [expr {$Y + $dTL}]
-    via 1 [col $r 102] [expr {$Y + $dTL}]
-    for {set j 1} {$j <= 50} {incr j} {
+    via 1 [col $r 42] [expr {$Y + $dTL}]
+    for {set j 1} {$j <= 20} {incr j} {
         set dev [pairdev $r $j]
         via 1 [col $r [expr {2*$j}]] [expr {$Y + ($dev eq "A" ? $dXN : $dXP)}]
         foreach k [list [expr {2*$j-1}] [expr {2*$j}]] {
@@ -303,10 +303,10 @@ foreach r {PA PB} {
         }
     }
     # INP over the top gate bars, INN under the bottom ones
-    hw m2 [gty $r] [expr {[fgx $r 1] - 1.5}] [expr {[fgx $r 100] + 1.5}] 0.36
-    hw m2 [gby $r] [expr {[fgx $r 1] - 1.5}] [expr {[fgx $r 100] + 1.5}] 0.36
+    hw m2 [gty $r] [expr {[fgx $r 1] - 1.5}] [expr {[fgx $r 40] + 1.5}] 0.36
+    hw m2 [gby $r] [expr {[fgx $r 1] - 1.5}] [expr {[fgx $r 40] + 1.5}] 0.36
     # dummies: drain column, gate and guard (body) all on tail
-    foreach {k f} {0 0 102 101} {
+    foreach {k f} {0 0 42 41} {
         tie_top $r $k
         rect m1 [expr {[fgx $r $f] - 0.3}] [expr {[gty $r] - 0.1}] [expr {[fgx $r $f] + 0.3}] [grt $r]
     }
@@ -314,7 +314,7 @@ foreach r {PA PB} {
 pin INP m2 [expr {[fgx PA 1] - 1.0}] [gty PA]
 pin INN m2 [expr {[fgx PA 1] - 1.0}] [gby PA]
 # the rows joined: INP, INN, tail
-foreach {x y1 y2} [list -200 [gty PA] [gty PB] 200 [gby PA] [gby PB]] {
+foreach {x y1 y2} [list -80 [gty PA] [gty PB] 80 [gby PA] [gby PB]] {
     via 2 $x $y1; via 2 $x $y2; vw m3 $x $y1 $y2 0.6
 }
 # tail: from the IBT strip's tail units (m2 at y = 1.0) and the CMFB units (-9.2) down to both rows
@@ -325,9 +325,9 @@ foreach {x ytop} [list -5 1.0 5 1.0 -16 -9.2] {
     vw m3 $x $ytop [expr {$Yb + $dTL}] 0.6
 }
 
-# ---- NMOS LOADS (y = -64.1): 7 degenerated units a side and the vbn diodes ----
+# ---- NMOS LOADS (y = -82): 7 degenerated units a side and the vbn diodes ----
 # units by slot: A = xn load, B = xp load, C = vbn diode; pair cells share the drain (middle column)
-set YL -64.1
+set YL -82.0
 set slots {LA1 1 A LB1 2 B LA2 2 A LB2 2 B LC 2 C LA3 2 A LB3 2 B LA4 2 A LB4 1 B}
 set xx -175.835
 set srcx {}
@@ -356,7 +356,7 @@ hw m2 [expr {$YL - 0.5}] $xl $xr 1.2
 # ---- DEGENERATION RESISTORS: 16 w 0.35 l 85 strips side by side under the row, one dummy each side ----
 # strip k (1..16) takes the k-th source from the left, so the strips keep the units' A/B order; the
 # left ends take the sources (m3 down from each, m2 along the strip), the right ends VSS (m1 bar)
-set Yarr -80.0
+set Yarr -98.0
 place RL sky130_fd_pr__res_high_po_0p35 0 $Yarr 90 {l 85 nx 18 guard 0}
 proc ly {k} {global Yarr; expr {$Yarr + ($k - 8.5)*0.83}}
 set xlp -43.5
@@ -390,14 +390,14 @@ foreach x [list [expr {$xl - 0.5}] [expr {$xr + 0.5}]] {
 }
 
 # ---- xn, xp: the pair's rows, the loads, M5's gate, the clamps, the Miller resistor ----
-foreach {x net} {-59.2 xn 59.2 xp 140 xn -140 xp} {
+foreach {x net} {-59.2 xn 59.2 xp 70 xn -70 xp} {
     set dy [expr {$net eq "xn" ? $dXN : $dXP}]
     set dl [expr {$net eq "xn" ? 2.5 : -0.5}]
     via 2 $x [expr {$Ya + $dy}]
     via 2 $x [expr {$Yb + $dy}]
     via 2 $x [expr {$YL + $dl}]
     set ytop [expr {$Ya + $dy}]
-    if {abs($x) < 100} {
+    if {abs($x) < 60} {
         # up to M5's bottom gate line
         set s [expr {$x < 0 ? "P" : "N"}]
         v12 $x [gby M5$s]
@@ -419,12 +419,9 @@ foreach {s net} {P xn N xp} {
 foreach s {P N} sg {-1 1} {
     set xr [expr {$sg*125.0}]
     res RC$s 1p41 17 $xr -10.0 0 {w 1.41}
-    # bottom pad to xn / xp (m3 down to the pair rows and the loads)
-    set dy [expr {$s eq "P" ? $dXN : $dXP}]
+    # bottom pad to xn / xp (m3 down to the loads' track, beyond the pair's rows)
     set dl [expr {$s eq "P" ? 2.5 : -0.5}]
     v12 $xr -19.5
-    via 2 $xr [expr {$Ya + $dy}]
-    via 2 $xr [expr {$Yb + $dy}]
     via 2 $xr [expr {$YL + $dl}]
     vw m3 $xr -19.5 [expr {$YL + $dl}] 0.6
     # MIM array: bottom plates (m3) OUTP / OUTN, top plates (m4) kcp / kcn

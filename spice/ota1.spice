@@ -44,9 +44,10 @@ XMT10 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8
 XMT11 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT12 tail IBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pair: 4000 um2 a device for flicker noise, weak inversion (gm/Id about 17); n-well on the tail,
-* no body effect at the top of the input range; 14.6 pF on each summing node (in the loop bench)
-XM1 xn INP tail tail sky130_fd_pr__pfet_01v8 w=1000 l=4.0 nf=100 ad=145 as=145 pd=1029 ps=1029
-XM2 xp INN tail tail sky130_fd_pr__pfet_01v8 w=1000 l=4.0 nf=100 ad=145 as=145 pd=1029 ps=1029
+* no body effect at the top of the input range; 14.6 pF on each summing node (in the loop bench);
+* nf 40 (w 25 a finger): 84 drawn fingers, not 204, for the extracted netlist's simulation time
+XM1 xn INP tail tail sky130_fd_pr__pfet_01v8 w=1000 l=4.0 nf=40 ad=145 as=145 pd=1029 ps=1029
+XM2 xp INN tail tail sky130_fd_pr__pfet_01v8 w=1000 l=4.0 nf=40 ad=145 as=145 pd=1029 ps=1029
 * loads: 7 degenerated units a side (17.5 uA); 85 kohm cuts each unit's noise current by 8
 XM3_1 xn vbn xm3_1s VSS sky130_fd_pr__nfet_01v8 w=10.0 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XR3_1d xm3_1s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.0
