@@ -41,10 +41,19 @@ while not it.at_end():
     it.next()
 cell = view.active_cellview().cell
 bb = cell.dbbox()
+# caption, drawn on a scratch layer of the view's copy (the GDS file is not touched)
+layout = view.active_cellview().layout()
+cap = layout.layer(255, 0)
+text = pya.DText("ota1: layout/ota1.tcl (make layout-ota1), rendered by layout/png.py", bb.left, bb.bottom - 7.5)
+text.size = 5.0
+cell.shapes(cap).insert(text)
+view.add_missing_layers()
+view.set_config("default-text-size", "5")
+view.set_config("text-font", "1")
 if globals().get("box"):
     x1, y1, x2, y2 = [float(v) for v in box.split(",")]
     bb = pya.DBox(x1, y1, x2, y2)
-view.zoom_box(bb.enlarged(2.0, 2.0))
-height = int(width * bb.height() / bb.width()) + 20
+view.zoom_box(bb.enlarged(2.0, 2.0).enlarge(0.0, 10.0))
+height = int(width * (bb.height() + 24.0) / (bb.width() + 4.0))
 view.save_image(png, width, height)
 print("wrote", png)
