@@ -4,6 +4,7 @@
 #   make params   regenerate spice/params.spice with the loop solver
 #   make test     the Python tests only
 #   make bench B=ota1_loop [C=tt]   one bench at one corner, while designing
+#   make layout   the drawn blocks' layouts (build/layout/*.gds, from layout/*.tcl); make check runs it first
 #   make blocks   the block benches (blk_*) at the three corners
 #   make crossings, make recovery, make testmode-change   runs outside CI, recorded in doc/design-notes.md
 # The Python packages (requirements.txt) go into a virtual environment, build/venv, made on first use;
@@ -17,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mod check test signoff params bench crossings blocks venv testmode-change
+.PHONY: all mod check test signoff params bench crossings blocks venv testmode-change recovery layout layout-ota1
 all: mod
 
 venv: $(VENV)/.done
@@ -26,11 +27,21 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-mod: venv
+mod: venv layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/meret_shunt.toml mod_dc --corner tt > build/mod_dc.tt.log 2>&1 || { cat build/mod_dc.tt.log; exit 1; }
 	@sed -n 's/^mod_dc tt: .*idd_ua=\([-0-9.e+]*\).*mean=\([-0-9.e+]*\).*/bitstream mean at +10 mV (ideal 0.4), tt: \2\nsupply current, tt: \1 uA/p' build/mod_dc.tt.log | grep . \
 	  || { cat build/mod_dc.tt.log; echo "make: the modulator gave no mean"; exit 1; }
+
+# OTA1's layout (Magic, the kit's generators): build/layout/ota1.gds
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+layout-ota1:
+	@mkdir -p build/layout && rm -f build/layout/ota1.gds
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ota1.tcl > ota1.log 2>&1 \
+	  || { cat ota1.log; exit 1; }
+	@test -s build/layout/ota1.gds || { cat build/layout/ota1.log; echo "make: no build/layout/ota1.gds"; exit 1; }
+
 
 params: venv
 	cd python && ../$(PYTHON) -m meret.solver --out ../spice/params.spice $(SOLVER_ARGS)
@@ -44,15 +55,18 @@ signoff: venv
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
+layout: layout-ota1
+
 check: venv
 	@status=0; \
+	$(MAKE) --no-print-directory layout || status=1; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending (open items, not yet met or not yet built)"; \
 	cat signoff/pending; \
 	exit $$status
 
-bench: venv
+bench: venv layout
 	$(SIGNOFF) sim signoff/meret_shunt.toml $(B) --corner $(or $(C),tt)
 
 BLOCK_BENCHES := blk_inmux blk_dac1 blk_dac23 blk_comp blk_retime blk_ovld
