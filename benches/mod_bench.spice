@@ -7,7 +7,7 @@
 * What the bench stands for: a low-side shunt (the sources below) reaches the pins through 10 ohm a
 * side and 2 pF of pin and routing capacitance; VREF comes from a 1.2 V bench reference through 10 ohm
 * with 10 pF on chip; CLK is a 6.5 MHz square wave from 50 ohm with 2 ns edges; TEST from 50 ohm;
-* BS loads 20 fF (the decimator's input and its wire).
+* BS and OVL load 20 fF each (the decimator's inputs and their wires).
 *
 * Timing: the clock's rising edges (comparator decisions) are at tck0 + k T; retime moves each bit to BS
 * at the falling edge after, and the bits are read at the rising edge after that, mid-bit. Start-up
@@ -58,8 +58,9 @@ VTEST test_src 0 PWL(0 {test0 * vdd} {t_step} {test0 * vdd} {t_step + 2n} {test 
 + {t_step2} {test * vdd} {t_step2 + 2n} {test2 * vdd})
 RTEST test_src test 50
 
-xdut vdd vss vref clk test inp inn bs modulator
+xdut vdd vss vref clk test inp inn bs ovl modulator
 CBS bs 0 20f
+COVL ovl 0 20f
 
 * The start state (latches, integrators) is the including deck's: a defined start for every latch,
 * so that no latch starts metastable (a failed operating point would fall back to a transient one).
@@ -83,7 +84,7 @@ CBS bs 0 20f
 
 .control
 set num_threads=1
-save v(bs) i(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.ovl) v(xdut.cp) v(xdut.cn)
+save v(bs) i(vdd) v(xdut.o1p) v(xdut.o1n) v(ovl) v(xdut.cp) v(xdut.cn)
 run
 * supply current over the 320 clocks of the mean
 let t_end = t_first + 320 * tclk_s
@@ -95,7 +96,7 @@ let t_win = t_first + 64 * tclk_s
 let x1 = v(xdut.o1p) - v(xdut.o1n)
 let ax1 = abs(x1)
 meas tran x1_pk_v max ax1 from=$&t_win to=$&t_end
-meas tran ovl_max max v(xdut.ovl) from=$&t_win to=$&t_end
+meas tran ovl_max max v(ovl) from=$&t_win to=$&t_end
 let ovl_win = ovl_max / vdd_v
 print x1_pk_v ovl_win
 * the higher comparator input's room below VDD over the whole run, start included (review R3)

@@ -1,5 +1,5 @@
 * modulator: the whole modulator (leaf blocks with R1, C1, R2, C2, R3; included by the benches)
-.subckt modulator VDD VSS VREF CLK TEST INP INN BS
+.subckt modulator VDD VSS VREF CLK TEST INP INN BS OVL
 
 * Bias, reference and common mode
 xbias VDD VSS VREF ref ib1 ib2 ib3 ibt1 ibt2 ibc vcm bias
@@ -45,9 +45,10 @@ xcomp VDD VSS cp cn CLK q qb comp
 xretime VDD VSS CLK q qb d db BS retime
 * recovery from overload (review R1): after 24 clocks with no change of the bit the detector holds ovl
 * high for 40 clocks, and dacb triples every feedback path meanwhile (the loop then sees a third of
-* its input)
-xovld VDD VSS CLK d db ovl ovld
-xdacb VDD VSS d db ovl ibc ib2 ib3 sn1 sp1 sp2 sn2 cn cp dacb
+* its input). OVL is a port: the bitstream is not a reading while it is high (a status bit for the
+* decimator and the fuel gauge's firmware)
+xovld VDD VSS CLK d db OVL ovld
+xdacb VDD VSS d db OVL ibc ib2 ib3 sn1 sp1 sp2 sn2 cn cp dacb
 
 * Estimated wire loads, to VSS. On OTA1's and OTA2's outputs they add the MIM bottom plates of C1 and
 * C2 (metal 3 to substrate, which the kit's MIM model leaves out), from the kit's Magic extraction
