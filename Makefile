@@ -80,8 +80,8 @@ CROSSING_BENCHES := bias_loop bias_start bias_start_cases blk_inmux ota1_loop ot
 CROSSING_CORNERS := ff_hot_lowv,ss_cold_highv,ss_rclow,ff_rchigh
 crossings: venv
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) | tee build/crossings.log
-	$(SIGNOFF) sim signoff/crossings/crossings.toml mod_adverse mod_overload --corner $(CROSSING_CORNERS) --at vin_d=0.02,-0.02 | tee build/crossings_mod.log
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings | tee build/crossings.log
+	$(SIGNOFF) sim signoff/crossings/crossings.toml mod_adverse --corner $(CROSSING_CORNERS) --at vin_d=0.02,-0.02 --out build/crossings_mod | tee build/crossings_mod.log
 
 # Overload recovery over the detector's cycle (outside CI): mod_overload at +20 mV (the deck's own
 # vin_d) with the start-up allowance, and so the moment the input returns from +30 mV, moved across
