@@ -5,7 +5,7 @@
 * 400 kohm input nodes stays small; it is only a switch (no static current once decided)
 XM0 t CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* input pair: l=0.5 for a sigma(Vos) near 6 mV (the loop tolerates tens of mV here), w=1 keeps the
+* input pair: l=0.5 (sigma(Vos) 13.2 mV with the latch, comp_offset, 30 samples at tt; the loop tolerates about 170 mV), w=1 keeps the
 * gate-drain kick onto the 400 kohm sources below about 1 fF
 XM1 xn INP t VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 xp INN t VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
