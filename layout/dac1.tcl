@@ -1,0 +1,126 @@
+# dac1 layout: kit generators placed and wired by hand; writes build/layout/dac1.gds
+# Units um. Group: fingers D A B R R B A D (A = ms1, B = ms2, R = mpr, D = dummy), 20/20 each,
+# each in its own VDD ring, rings shared between neighbours. Above: buses nr, A1, A2, then the
+# cascode and the four switches, each 4/0.5 nf=2 in its own n-well ring tied to its source.
+load dac1
+proc p {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }
+proc sq {layer x y h} { p $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc v1 {x y} { sq m1 $x $y 0.22; sq m2 $x $y 0.22; sq via1 $x $y 0.16 }
+proc v2 {x y} { sq m2 $x $y 0.26; sq m3 $x $y 0.26; sq via2 $x $y 0.2 }
+proc lab {name layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; label $name c $layer }
+proc dev {name x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    eval magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name $args
+}
+
+# ---- COMMON-CENTROID GROUP: ring pitch 21.43, device centres at y 10.655 ----
+set pitch 21.43
+set roles {D A B R R B A D}
+set name  {XDUM1 XMS1_a XMS2_a XMPR_a XMPR_b XMS2_b XMS1_b XDUM2}
+array set busy {nr 22.65 A1 23.65 A2 24.65}
+foreach r {nr A1 A2} { set busx($r) {} }
+set ib_x {}
+for {set k 0} {$k < 8} {incr k} {
+    set x0 [expr {$k*$pitch}]
+    set cx [expr {$x0 + 10.715}]
+    set role [lindex $roles $k]
+    dev [lindex $name $k] $x0 0 w 20 l 20 nf 1 topc 0 botc 1 guard 1 viagl 100 viagr 100
+    # source (left strip) to the VDD ring
+    p m1 [expr {$cx-10.83}] 0.835 [expr {$cx-10.03}] 20.835
+    if {$role eq "D"} {
+        # dummy off: gate and drain to the ring too
+        p m1 [expr {$cx-10.83}] 0.40 [expr {$cx-9.9}] 0.63
+        p m1 [expr {$cx+10.03}] 0.835 [expr {$cx+10.83}] 20.835
+        continue
+    }
+    set net [dict get {A A1 B A2 R nr} $role]
+    set dx [expr {$cx+10.145}]
+    p m1 [expr {$cx+10.03}] 20.835 [expr {$cx+10.26}] [expr {$busy($net)+0.25}]
+    v1 $dx $busy($net)
+    lappend busx($net) $dx
+    # gate down to IB
+    p m1 [expr {$cx-1}] -2.0 [expr {$cx+1}] 0.63
+    lappend ib_x $cx
+}
+# VDD across the group's middle on metal2, a via on every ring strip
+p m2 0 10.155 [expr {8*$pitch}] 11.155
+for {set k 0} {$k <= 8} {incr k} {
+    v1 [expr {$k*$pitch + ($k < 8 ? 0.3 : -0.3)}] 10.655
+}
+lab VDD m2 1 10.155 3 11.155
+# IB bus on metal1 under the group
+p m1 [expr {[lindex $ib_x 0]-1}] -2.0 [expr {[lindex $ib_x end]+1}] -1.4
+lab IB m1 [lindex $ib_x 0] -2.0 [expr {[lindex $ib_x 0]+1}] -1.4
+
+# ---- CASCODE AND SWITCHES: same orientation, pitch 5, centred over the group ----
+set sy 28.0
+array set gbus {D 32.25 DB 33.25 VSS 37.55}
+array set obus {OUTP 34.25 OUTN 35.25 REF 36.25}
+set sw {
+    XSP1 A1 DB OUTP
+    XSN1 A1 D  OUTN
+    XMPRC nr VSS REF
+    XSP2 A2 DB OUTP
+    XSN2 A2 D  OUTN
+}
+set j 0
+foreach {nm src g out} $sw {
+    set sx [expr {4*$pitch + ($j-2)*5.0}]
+    dev $nm [expr {$sx-1.36}] [expr {$sy-2.655}] w 4 l 0.5 nf 2 topc 1 botc 0 guard 1 viagl 100 viagr 100
+    # outer strips (source side) to the ring, which is the body
+    p m1 [expr {$sx-1.475}] [expr {$sy-2.18}] [expr {$sx-0.675}] [expr {$sy+1.82}]
+    p m1 [expr {$sx+0.675}] [expr {$sy-2.18}] [expr {$sx+1.475}] [expr {$sy+1.82}]
+    # ring down to the source bus
+    p m1 [expr {$sx-1.475}] [expr {$busy($src)-0.25}] [expr {$sx-1.075}] [expr {$sy-2.63}]
+    v1 [expr {$sx-1.275}] $busy($src)
+    lappend busx($src) [expr {$sx-1.275}]
+    # gates: both fingers' contacts joined, then up
+    p m1 [expr {$sx-1.0}] [expr {$sy+2.025}] [expr {$sx+0.625}] [expr {$sy+2.255}]
+    if {$g eq "VSS"} {
+        p m1 [expr {$sx-1.0}] [expr {$sy+2.025}] [expr {$sx-0.6}] $gbus(VSS)
+    } else {
+        p m1 [expr {$sx-1.0}] [expr {$sy+2.025}] [expr {$sx-0.6}] [expr {$gbus($g)+0.25}]
+        v1 [expr {$sx-0.8}] $gbus($g)
+        v2 [expr {$sx-0.8}] $gbus($g)
+    }
+    # middle strip (drain side) up on metal2 to its output bus
+    v1 $sx $sy
+    p m2 [expr {$sx-0.2}] [expr {$sy-0.2}] [expr {$sx+0.2}] [expr {$obus($out)+0.25}]
+    v2 $sx $obus($out)
+    incr j
+}
+# source buses nr, A1, A2 on metal2
+foreach r {nr A1 A2} {
+    set xs [lsort -real $busx($r)]
+    p m2 [expr {[lindex $xs 0]-0.4}] [expr {$busy($r)-0.25}] [expr {[lindex $xs end]+0.4}] [expr {$busy($r)+0.25}]
+}
+# gate and output buses on metal3
+set xl [expr {4*$pitch - 12.5}]
+set xr [expr {4*$pitch + 12.5}]
+foreach {b y} [array get gbus] {
+    if {$b eq "VSS"} continue
+    p m3 $xl [expr {$y-0.25}] $xr [expr {$y+0.25}]
+    lab $b m3 $xl [expr {$y-0.25}] [expr {$xl+1}] [expr {$y+0.25}]
+}
+foreach {b y} [array get obus] {
+    p m3 $xl [expr {$y-0.25}] $xr [expr {$y+0.25}]
+    lab $b m3 $xl [expr {$y-0.25}] [expr {$xl+1}] [expr {$y+0.25}]
+}
+
+# ---- SUBSTRATE TAP (VSS), over the switches; the cascode's gate runs up into it ----
+set y $gbus(VSS)
+p psd $xl [expr {$y-0.25}] $xr [expr {$y+0.25}]
+p psc [expr {$xl+0.2}] [expr {$y-0.085}] [expr {$xr-0.2}] [expr {$y+0.085}]
+p li [expr {$xl+0.1}] [expr {$y-0.165}] [expr {$xr-0.1}] [expr {$y+0.165}]
+p mcon [expr {$xl+0.3}] [expr {$y-0.085}] [expr {$xr-0.3}] [expr {$y+0.085}]
+p m1 $xl [expr {$y-0.25}] $xr [expr {$y+0.25}]
+lab VSS m1 $xl [expr {$y-0.25}] [expr {$xl+1}] [expr {$y+0.25}]
+
+select top cell
+drc check
+drc catchup
+puts "DRC errors (magic): [drc list count total]"
+if {[info exists env(DRCWHY)]} { foreach {why boxes} [drc listall why] { puts "$why: [llength $boxes] [lrange $boxes 0 2]" } }
+file mkdir build/layout
+gds write build/layout/dac1.gds
+quit -noprompt
