@@ -107,14 +107,24 @@ foreach {b y} [array get obus] {
     lab $b m3 $xl [expr {$y-0.25}] [expr {$xl+1}] [expr {$y+0.25}]
 }
 
-# ---- SUBSTRATE TAP (VSS), over the switches; the cascode's gate runs up into it ----
-set y $gbus(VSS)
-p psd $xl [expr {$y-0.25}] $xr [expr {$y+0.25}]
-p psc [expr {$xl+0.2}] [expr {$y-0.085}] [expr {$xr-0.2}] [expr {$y+0.085}]
-p li [expr {$xl+0.1}] [expr {$y-0.165}] [expr {$xr-0.1}] [expr {$y+0.165}]
-p mcon [expr {$xl+0.3}] [expr {$y-0.085}] [expr {$xr-0.3}] [expr {$y+0.085}]
-p m1 $xl [expr {$y-0.25}] $xr [expr {$y+0.25}]
-lab VSS m1 $xl [expr {$y-0.25}] [expr {$xl+1}] [expr {$y+0.25}]
+# ---- SUBSTRATE RING (VSS): p-tap on li and metal1 round the block; the cascode's gate runs into it ----
+proc ptap {x1 y1 x2 y2} {
+    set h [expr {($x2-$x1) > ($y2-$y1)}]
+    set ax [expr {$h ? 0.2 : 0.165}]
+    set ay [expr {$h ? 0.165 : 0.2}]
+    p psd $x1 $y1 $x2 $y2
+    p psc [expr {$x1+$ax}] [expr {$y1+$ay}] [expr {$x2-$ax}] [expr {$y2-$ay}]
+    p li [expr {$x1+$ax-0.1}] [expr {$y1+$ay-0.08}] [expr {$x2-$ax+0.1}] [expr {$y2-$ay+0.08}]
+    p mcon [expr {$x1+$ax}] [expr {$y1+$ay}] [expr {$x2-$ax}] [expr {$y2-$ay}]
+    p m1 $x1 $y1 $x2 $y2
+}
+set rx1 -2.5; set rx2 [expr {8*$pitch + 2.5}]
+set ry1 -3.75; set ry2 [expr {$gbus(VSS)+0.25}]
+ptap $rx1 $ry1 $rx2 [expr {$ry1+0.5}]
+ptap $rx1 [expr {$ry2-0.5}] $rx2 $ry2
+ptap $rx1 $ry1 [expr {$rx1+0.5}] $ry2
+ptap [expr {$rx2-0.5}] $ry1 $rx2 $ry2
+lab VSS m1 $xl [expr {$ry2-0.5}] [expr {$xl+1}] $ry2
 
 select top cell
 drc check

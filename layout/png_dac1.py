@@ -1,0 +1,20 @@
+"""Writes doc/layout_dac1.png, the plot of build/layout/dac1.gds (make layout-dac1 first).
+
+Run: $PYTHON_EXE layout/png_dac1.py (the klayout module, the kit's layer colours).
+"""
+import os
+import klayout.lay as lay
+
+PDK = os.environ["PDK_ROOT"]
+view = lay.LayoutView()
+view.load_layout("build/layout/dac1.gds", True)
+view.load_layer_props(os.path.join(PDK, "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+box = view.cellview(0).layout().top_cell().dbbox().enlarged(2, 2)
+width = 1600
+height = int(width * box.height() / box.width())
+view.save_image_with_options("doc/layout_dac1.png", width, height, 0, 0, 0, box, False)
+print("wrote doc/layout_dac1.png")
