@@ -8,7 +8,9 @@
 * Loop gain T = -(vg/x)_A * (x/vg)_B; pm = 180 + phase(T) at the highest 0 dB crossing of T.
 * Loads: IB1 (the gate line) drives the real dac1, held at D = 1 (D at VDD, DB at 0 through 50 ohm),
 * its outputs at summing-node levels (OUTP 0 V, OUTN 50 mV); the other outputs into 4/4 PMOS diodes.
-* Figures: iref_ua (the reference unit's current), vsd_margin_mv (its Vsd over its Vdsat),
+* Figures: iref_ua (the reference unit's current, at dac1's REF port), vsd_margin_mv (its Vsd over
+* its Vdsat; dac1 may be its extracted netlist, whose devices are renumbered, so Vdsat is read from a
+* copy of the unit here whose gate and drain follow copy A's IB1 and nr through ideal buffers),
 * dac1_ratio (dac1's current into OUTP over Iref), iref_err_pct (iref_ua against the design value
 * VREF/2/(48 (R1 + Rsw)) of a one-unit replica here), ugf_hz, pm.
 * Operating point: ngspice finds the loop's DC op with difficulty (at ff_hot_lowv Newton and gmin
@@ -40,7 +42,9 @@ RD ds d 50
 RDB 0 db 50
 VOP op 0 0
 VON on 0 0.05
-XD1 VDD 0 d db op on ib1 ref dac1
+* the reference leg's current out of dac1's REF (VREFM is the ammeter)
+VREFM refd ref 0
+XD1 VDD 0 d db op on ib1 refd dac1
 XL2 ib2 ib2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 ib3 ib3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL4 ibt1 ibt1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,6 +63,12 @@ XLB vdd b1 b2 b3 b4 b5 b6 br loads
 VINB inb 0 dc 0 ac 1
 CINB inb b1 1
 .nodeset v(ar)={vref/2} v(br)={vref/2}
+
+* Vdsat of the reference unit: a copy (40/20 nf=2, as in dac1's schematic) at copy A's gate line
+* and nr, both through ideal buffers, so that it loads neither
+EQG qg 0 a1 0 1
+EQD qd 0 xla.xd1.nr 0 1
+XMQR qd qg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * design value of Iref: one R1 unit and one SWN copy (gate at VDD, at the ground end, as in
 * Rrep) at 1/48 of VREF/2, so Iref_design = VREF/2/(48 (R1 + Rsw)) at this corner
@@ -80,12 +90,12 @@ alter cinb = 1
 alter vina dc = $&vx0
 alter vinb dc = $&vg0
 op
-let iref_ua = @m.xla.xd1.xmpr.msky130_fd_pr__pfet_01v8[id]*1e6
-let irefb_ua = @m.xlb.xd1.xmpr.msky130_fd_pr__pfet_01v8[id]*1e6
+let iref_ua = i(v.xla.vrefm)*1e6
+let irefb_ua = i(v.xlb.vrefm)*1e6
 let idesign_ua = -i(vrq)*1e6
 let iref_err_pct = (iref_ua - idesign_ua)/idesign_ua*100
 let vsd = v(vdd) - v(xla.xd1.nr)
-let vdsat = @m.xla.xd1.xmpr.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsat = @m.xmqr.msky130_fd_pr__pfet_01v8[vdsat]
 let vsd_margin_mv = (vsd - vdsat)*1000
 let dac1_ratio = i(v.xla.vop)*1e6/(iref_ua + 1e-9)
 print iref_ua vsd_margin_mv dac1_ratio iref_err_pct
