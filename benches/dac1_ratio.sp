@@ -2,7 +2,8 @@
 * What the bench stands for: REF held at VREF/2 through an ammeter (the bias holds it there), IB
 * from a servo that sets Iref to 5 uA (the design value at tt; the bias's own Iref moves with the
 * sheet resistance), D and DB from 0/VDD sources through 50 ohm, the outputs held by sources.
-* Figures: ratio (I1/Iref, I1 into the selected output) and i_off_ua (into the other), per case.
+* Figures: ratio (I1/Iref, I1 into the selected output) and i_off_ua (into the other), per case;
+* ratio_far, the case's ratio farthest from 2 (one value a run, for the mismatch samples).
 .include ../spice/dac1.spice
 .param vdd=1.8 vref=1.2
 .param code=1 vo=-0.1
@@ -25,6 +26,7 @@ EIB ib ib0 hs ht 1e3
 X1 vdd 0 d db op on ib ref dac1
 .control
 set num_threads=1
+let far = 2
 foreach c 1 0
   foreach v -0.1 0.1
     alterparam code=$c
@@ -44,7 +46,11 @@ foreach c 1 0
     echo "iref_ua = $&iref"
     echo "ratio = $&ratio"
     echo "i_off_ua = $&ioff"
+    if abs(ratio - 2) gt abs(far - 2)
+      let far = ratio
+    end
   end
 end
+echo "ratio_far = $&far"
 .endc
 .end

@@ -18,4 +18,6 @@ XMS2 A2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=80.
 XSP2 A2 DB OUTP A2 sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSN2 A2 D OUTN A2 sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* ---- DUMMIES: the layout's two end fingers (20/20, every terminal at VDD) are shorted; LVS drops them ----
+
 .ends dac1
