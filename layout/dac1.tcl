@@ -54,8 +54,9 @@ lab IB m1 [lindex $ib_x 0] -2.0 [expr {[lindex $ib_x 0]+1}] -1.4
 
 # ---- CASCODE AND SWITCHES: same orientation, pitch 5, centred over the group ----
 set sy 28.0
-array set gbus {D 32.25 DB 33.25 VSS 37.55}
-array set obus {OUTP 34.25 OUTN 35.25 REF 36.25}
+array set gbus {D 32.25 DB 33.25 VSS 38.55}
+array set obus {OUTP 35.25 OUTN 36.25 REF 37.25}
+set shield 34.25
 set sw {
     XSP1 A1 DB OUTP
     XSN1 A1 D  OUTN
@@ -78,6 +79,8 @@ foreach {nm src g out} $sw {
     p m1 [expr {$sx-1.0}] [expr {$sy+2.025}] [expr {$sx+0.625}] [expr {$sy+2.255}]
     if {$g eq "VSS"} {
         p m1 [expr {$sx-1.0}] [expr {$sy+2.025}] [expr {$sx-0.6}] $gbus(VSS)
+        v1 [expr {$sx-0.8}] $shield
+        v2 [expr {$sx-0.8}] $shield
     } else {
         p m1 [expr {$sx-1.0}] [expr {$sy+2.025}] [expr {$sx-0.6}] [expr {$gbus($g)+0.25}]
         v1 [expr {$sx-0.8}] $gbus($g)
@@ -94,7 +97,7 @@ foreach r {nr A1 A2} {
     set xs [lsort -real $busx($r)]
     p m2 [expr {[lindex $xs 0]-0.4}] [expr {$busy($r)-0.25}] [expr {[lindex $xs end]+0.4}] [expr {$busy($r)+0.25}]
 }
-# gate and output buses on metal3
+# data and output buses on metal3
 set xl [expr {4*$pitch - 12.5}]
 set xr [expr {4*$pitch + 12.5}]
 foreach {b y} [array get gbus] {
@@ -102,6 +105,8 @@ foreach {b y} [array get gbus] {
     p m3 $xl [expr {$y-0.25}] $xr [expr {$y+0.25}]
     lab $b m3 $xl [expr {$y-0.25}] [expr {$xl+1}] [expr {$y+0.25}]
 }
+# a VSS shield between the data lines and the outputs, fed from the cascode's gate line
+p m3 $xl [expr {$shield-0.25}] $xr [expr {$shield+0.25}]
 foreach {b y} [array get obus] {
     p m3 $xl [expr {$y-0.25}] $xr [expr {$y+0.25}]
     lab $b m3 $xl [expr {$y-0.25}] [expr {$xl+1}] [expr {$y+0.25}]
