@@ -14,7 +14,7 @@ proc dev {name x y args} {
 }
 
 # ---- COMMON-CENTROID GROUP: ring pitch 21.43, device centres at y 10.655 ----
-set pitch 21.43
+set pitch 21.43                   ;# ring centre to ring centre: neighbouring rings coincide
 set roles {D A B R R B A D}
 set name  {XDUM1 XMS1_a XMS2_a XMPR_a XMPR_b XMS2_b XMS1_b XDUM2}
 array set busy {nr 22.65 A1 23.65 A2 24.65}
@@ -53,7 +53,7 @@ p m1 [expr {[lindex $ib_x 0]-1}] -2.0 [expr {[lindex $ib_x end]+1}] -1.4
 lab IB m1 [lindex $ib_x 0] -2.0 [expr {[lindex $ib_x 0]+1}] -1.4
 
 # ---- CASCODE AND SWITCHES: same orientation, pitch 5, centred over the group ----
-set sy 28.0
+set sy 28.0                       ;# switch wells 3.5 um over the group's (nwell.2a asks 1.27)
 array set gbus {D 32.25 DB 33.25 VSS 38.55}
 array set obus {OUTP 35.25 OUTN 36.25 REF 37.25}
 set shield 34.25
@@ -66,7 +66,7 @@ set sw {
 }
 set j 0
 foreach {nm src g out} $sw {
-    set sx [expr {4*$pitch + ($j-2)*5.0}]
+    set sx [expr {4*$pitch + ($j-2)*5.0}]   ;# wells 1.75 um apart (1.27 between nets)
     dev $nm [expr {$sx-1.36}] [expr {$sy-2.655}] w 4 l 0.5 nf 2 topc 1 botc 0 guard 1 viagl 100 viagr 100
     # outer strips (source side) to the ring, which is the body
     p m1 [expr {$sx-1.475}] [expr {$sy-2.18}] [expr {$sx-0.675}] [expr {$sy+1.82}]
