@@ -1,7 +1,7 @@
 # dac1 layout: kit generators placed and wired by hand; writes build/layout/dac1.gds
 # Units um. Group: fingers D A B R R B A D (A = ms1, B = ms2, R = mpr, D = dummy), 20/20 each,
-# each in its own VDD ring, rings shared between neighbours. Above: buses nr, A1, A2, then the
-# cascode and the four switches, each 4/0.5 nf=2 in its own n-well ring tied to its source.
+# each in its own VDD ring, rings shared between neighbours; above it the buses nr, A1, A2. Right
+# of it the cascode and the four switches, each 4/0.5 nf=2 in its own n-well ring tied to its source.
 load dac1
 proc p {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }
 proc sq {layer x y h} { p $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
@@ -52,11 +52,13 @@ lab VDD m2 1 10.155 3 11.155
 p m1 [expr {[lindex $ib_x 0]-1}] -2.0 [expr {[lindex $ib_x end]+1}] -1.4
 lab IB m1 [lindex $ib_x 0] -2.0 [expr {[lindex $ib_x 0]+1}] -1.4
 
-# ---- CASCODE AND SWITCHES: same orientation, pitch 5, centred over the group ----
-set sy 28.0                       ;# switch wells 3.5 um over the group's (nwell.2a asks 1.27)
-array set gbus {D 32.25 DB 33.25 VSS 38.55}
-array set obus {OUTP 35.25 OUTN 36.25 REF 37.25}
-set shield 34.25
+# ---- CASCODE AND SWITCHES: right of the group, same orientation, pitch 5; sources up to the
+# buses, gates and outputs down to the buses under them ----
+set sx0 [expr {8*$pitch + 3.2}]   ;# first well 1.31 um from the group's (nwell.2a asks 1.27)
+set sy 19.0                       ;# rings just under the nr bus
+array set gbus {D 14.75 DB 13.75}
+array set obus {OUTP 11.75 OUTN 10.75 REF 9.75}
+set shield 12.75
 set sw {
     XSP1 A1 DB OUTP
     XSN1 A1 D  OUTN
@@ -66,29 +68,29 @@ set sw {
 }
 set j 0
 foreach {nm src g out} $sw {
-    set sx [expr {4*$pitch + ($j-2)*5.0}]   ;# wells 1.75 um apart (1.27 between nets)
-    dev $nm [expr {$sx-1.36}] [expr {$sy-2.655}] w 4 l 0.5 nf 2 topc 1 botc 0 guard 1 viagl 100 viagr 100
+    set sx [expr {$sx0 + $j*5.0}]   ;# wells 1.75 um apart (1.27 between nets)
+    dev $nm [expr {$sx-1.36}] [expr {$sy-2.655}] w 4 l 0.5 nf 2 topc 0 botc 1 guard 1 viagl 100 viagr 100
     # outer strips (source side) to the ring, which is the body
-    p m1 [expr {$sx-1.475}] [expr {$sy-2.18}] [expr {$sx-0.675}] [expr {$sy+1.82}]
-    p m1 [expr {$sx+0.675}] [expr {$sy-2.18}] [expr {$sx+1.475}] [expr {$sy+1.82}]
-    # ring down to the source bus
-    p m1 [expr {$sx-1.475}] [expr {$busy($src)-0.25}] [expr {$sx-1.075}] [expr {$sy-2.63}]
+    p m1 [expr {$sx-1.475}] [expr {$sy-1.82}] [expr {$sx-0.675}] [expr {$sy+2.18}]
+    p m1 [expr {$sx+0.675}] [expr {$sy-1.82}] [expr {$sx+1.475}] [expr {$sy+2.18}]
+    # ring up to the source bus
+    p m1 [expr {$sx-1.475}] [expr {$sy+2.0}] [expr {$sx-1.075}] [expr {$busy($src)+0.25}]
     v1 [expr {$sx-1.275}] $busy($src)
     lappend busx($src) [expr {$sx-1.275}]
-    # gates: both fingers' contacts joined, then up
-    p m1 [expr {$sx-1.0}] [expr {$sy+2.025}] [expr {$sx+0.625}] [expr {$sy+2.255}]
+    # gates: both fingers' contacts joined, then down
+    p m1 [expr {$sx-1.0}] [expr {$sy-2.255}] [expr {$sx+0.625}] [expr {$sy-2.025}]
     if {$g eq "VSS"} {
-        p m1 [expr {$sx-1.0}] [expr {$sy+2.025}] [expr {$sx-0.6}] $gbus(VSS)
+        p m1 [expr {$sx-1.0}] -3.5 [expr {$sx-0.6}] [expr {$sy-2.025}]
         v1 [expr {$sx-0.8}] $shield
         v2 [expr {$sx-0.8}] $shield
     } else {
-        p m1 [expr {$sx-1.0}] [expr {$sy+2.025}] [expr {$sx-0.6}] [expr {$gbus($g)+0.25}]
+        p m1 [expr {$sx-1.0}] [expr {$gbus($g)-0.25}] [expr {$sx-0.6}] [expr {$sy-2.025}]
         v1 [expr {$sx-0.8}] $gbus($g)
         v2 [expr {$sx-0.8}] $gbus($g)
     }
-    # middle strip (drain side) up on metal2 to its output bus
+    # middle strip (drain side) down on metal2 to its output bus
     v1 $sx $sy
-    p m2 [expr {$sx-0.2}] [expr {$sy-0.2}] [expr {$sx+0.2}] [expr {$obus($out)+0.25}]
+    p m2 [expr {$sx-0.2}] [expr {$obus($out)-0.25}] [expr {$sx+0.2}] [expr {$sy+0.2}]
     v2 $sx $obus($out)
     incr j
 }
@@ -98,10 +100,9 @@ foreach r {nr A1 A2} {
     p m2 [expr {[lindex $xs 0]-0.4}] [expr {$busy($r)-0.25}] [expr {[lindex $xs end]+0.4}] [expr {$busy($r)+0.25}]
 }
 # data and output buses on metal3
-set xl [expr {4*$pitch - 12.5}]
-set xr [expr {4*$pitch + 12.5}]
+set xl [expr {$sx0 - 2.0}]
+set xr [expr {$sx0 + 22.0}]
 foreach {b y} [array get gbus] {
-    if {$b eq "VSS"} continue
     p m3 $xl [expr {$y-0.25}] $xr [expr {$y+0.25}]
     lab $b m3 $xl [expr {$y-0.25}] [expr {$xl+1}] [expr {$y+0.25}]
 }
@@ -123,13 +124,13 @@ proc ptap {x1 y1 x2 y2} {
     p mcon [expr {$x1+$ax}] [expr {$y1+$ay}] [expr {$x2-$ax}] [expr {$y2-$ay}]
     p m1 $x1 $y1 $x2 $y2
 }
-set rx1 -2.5; set rx2 [expr {8*$pitch + 2.5}]
-set ry1 -3.75; set ry2 [expr {$gbus(VSS)+0.25}]
+set rx1 -2.5; set rx2 [expr {$xr + 2.0}]
+set ry1 -3.75; set ry2 [expr {$busy(A2) + 1.25}]
 ptap $rx1 $ry1 $rx2 [expr {$ry1+0.5}]
 ptap $rx1 [expr {$ry2-0.5}] $rx2 $ry2
 ptap $rx1 $ry1 [expr {$rx1+0.5}] $ry2
 ptap [expr {$rx2-0.5}] $ry1 $rx2 $ry2
-lab VSS m1 $xl [expr {$ry2-0.5}] [expr {$xl+1}] $ry2
+lab VSS m1 $xl $ry1 [expr {$xl+1}] [expr {$ry1+0.5}]
 
 select top cell
 drc check
