@@ -78,6 +78,10 @@ XR2N o1p vg2 0 sky130_fd_pr__res_high_po w=0.35 l={r2_l}
 XDAC2 vdd 0 d db vg2 vg2 ib2 dac2
 XDAC3 vdd 0 d db vg2 vg2 ib3 dac3
 XLD2 ibt2 ibt2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* operating point: Newton from the loop's state (OTA1's outputs at VCM, bias's forced node at
+* VREF/2); without it, on dac1's extracted netlist at ss_cold and 85 C, gmin and source stepping
+* failed and the transient op left OTA1's outputs near 0 V (no noise figure)
+.nodeset v(o1p)={0.75*vref} v(o1n)={0.75*vref} v(ref)={vref/2}
 * wire estimates (spice/modulator.spice)
 CWSP sp1 0 20f
 CWSN sn1 0 20f
