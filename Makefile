@@ -4,7 +4,7 @@
 #   make params   regenerate spice/params.spice with the loop solver
 #   make test     the Python tests only
 #   make bench B=ota1_loop [C=tt]   one bench at one corner, while designing
-#   make layout   the drawn blocks' layouts (build/layout/*.gds, from layout/*.tcl); make check runs it first
+#   make layout   the drawn blocks' layouts, layout-ota1 and layout-dac1 (build/layout/*.gds, from layout/*.tcl); make check runs it first
 #   make blocks   the block benches (blk_*) at the three corners
 #   make crossings, make recovery, make testmode-change   runs outside CI, recorded in doc/design-notes.md
 # The Python packages (requirements.txt) go into a virtual environment, build/venv, made on first use;
@@ -18,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mod check test signoff params bench crossings blocks venv testmode-change recovery layout layout-ota1
+.PHONY: all mod check test signoff params bench crossings blocks venv testmode-change recovery layout layout-ota1 layout-dac1
 all: mod
 
 venv: $(VENV)/.done
@@ -55,7 +55,14 @@ signoff: venv
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-layout: layout-ota1
+layout: layout-ota1 layout-dac1
+
+# DAC1's layout (Magic, the kit's generators): build/layout/dac1.gds
+layout-dac1:
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac1.tcl > build/layout/dac1.log 2>&1 </dev/null \
+	  || { cat build/layout/dac1.log; exit 1; }
+	@grep "DRC errors (magic)" build/layout/dac1.log; test -s build/layout/dac1.gds
 
 check: venv
 	@status=0; \
