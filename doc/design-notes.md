@@ -348,6 +348,309 @@ The capacitor kick of the first cut (below, "First start-up leaked 12 nA") is go
   ota1_start, at the three corners and the four crossings, with the benches' ideal bias sinks of
   then; on the real bias, below).
 
+## OTA1 drawn (layout/ota1.tcl)
+Design notes for `doc/design-notes.md`: the layout's method, each failure met with its cause and fix,
+and the history and method that stood in `spice/ota1.spice`'s header and device comments before it
+was trimmed to the house style. Every figure names the run that made it.
+
+### What was built
+
+- `layout/ota1.tcl`: one Magic Tcl script. Every device comes from the kit's generators
+  (`magic::gencell sky130::sky130_fd_pr__pfet_01v8 / nfet_01v8 / res_high_po_0p35 / res_high_po_1p41 /
+  cap_mim_m3_1`), placed with `getcell ... child 0 0 parent X Y [h | 90]`, and wired by hand with
+  `paint`, the kit's own via procedures (`sky130::via1_draw` ...) and labels. It writes
+  `build/layout/ota1.gds` (`make layout-ota1`). Signoff's area figure: 62,005 um2.
+- `spice/ota1.spice`: Cc is four MIM units of 26.82 um a side (was two of 38 um; the generator refuses
+  more than 30 um); each CMFB sense resistor is four w 0.35 l 99.27 strips in series (was one
+  0.35/400); the pair is nf 40 (w 25 a finger), was nf 100 (w 10), for the extraction's size (below). Trimmed to the house style (one-line title, section comments in capitals, short
+  reasons); the old header and long comments are kept below.
+- `signoff/ota1.toml` (kind analog, the lock's three corners, one row: `ota1_a0`, A0 >= 70 dB) and
+  `benches/ota1_a0.sp`; `signoff/meret_shunt.toml` has a `[[cell]]` ota1 with
+  `layout = "build/layout/ota1.gds"`, so every bench that includes ota1 simulates its extraction
+  (capacitance only).
+- `layout/png.py` renders `doc/layout_ota1.png` (`klayout -zz -r layout/png.py`).
+
+### Layout method
+
+Floorplan, top to bottom (x = 0 is the axis of symmetry; the INP side, xn and OUTP on the left):
+
+- Top corners: the two Miller arrays (2 x 2 MIM units of 26.82 um each, bottom plates joined on m3 =
+  OUTP / OUTN, top plates joined on m4 = kcp / kcn), each with its nulling resistor (w 1.41 l 17)
+  below its outer side. Between them the CMFB: the ten sense strips lying side by side in one
+  orientation (RSP on four, RSN on four, a dummy strip each side with both ends on VSS), the two
+  17 x 17 um sense capacitors, and the error pair MC1 / MC2 mirrored about the axis with their tail
+  MCT1 between them.
+- PMOS row 1: one w 4 l 2 strip of 18 units on the IBT gate line (vbn2 | IBT diode x 2 | 12 tail
+  units | vbn x 2 | vbk: the tail in the middle), flanked by the two 9-unit output legs, mirrored.
+  Each pair of fingers shares a drain column, so the units with one net sit in pairs.
+- PMOS row 2: the output cascodes (M9P / M9N, mirrored, under their legs), the CMFB PMOS strip
+  (cmc diode | 4 CMFB tail units | cmr diode) and the vbpc diode.
+- Sides of rows 1 and 2: the output NMOS M7 and M5, the follower clamp KH and the PMOS clamp KL (its own
+  n-well on xn / xp), mirrored about the axis; the vbk replica (MNK1, MNK2) on the left, MNB2 and MNC
+  (one shared-source cell) on the right.
+- Input pair: two rows of 42 fingers (w 25 l 4) in one n-well each, tied to the tail. Fingers 0 and
+  41 of each row are dummies (drain, gate and body on the tail). Fingers 2j-1 and 2j share drain
+  column 2j and belong to one device; row A runs ABBA ABBA ... by finger pairs (five times) and row B
+  the complement, so at every column one row holds A and the other B: the two devices have one centroid
+  in x and in y. Each device's gates are joined by an m2 line, INP over the top contacts and INN
+  under the bottom ones. Over each row run three m2 tracks: xp at the top (next to INP's line), the
+  tail in the middle, xn at the bottom (next to INN's), so that the lines' coupling crosses the pair
+  (INP to xp, INN to xn) and xn and xp are not neighbours (with 102-finger rows the extraction gave
+  xn to xp 70 fF with the two tracks adjacent, 44 fF apart). What is left of INP to xn (107 fF) is
+  mostly each drain column's m1 beside its own fingers' poly.
+- Loads: one row of 16 w 10 l 20 units in 9 cells, ordered A B B A A B B C C A A B B A A B by unit
+  (A xn load, B xp load, C the vbn diodes): the A and B centroids are 7.43 and 7.57 unit pitches from
+  the left against a centre of 7.5 (seven units a side can't be split evenly).
+- Degeneration resistors: one array of 18 w 0.35 l 85 strips side by side under the row (dummies at
+  both sides), strip k taking the k-th source from the left, so the strips keep the units' A / B
+  order; sources reach the strips' left ends by m3 down and m2 along, the right ends sit on one m1
+  bar to VSS.
+- Routing: m1 in the devices and gate lines; m2 horizontal tracks; m3 vertical drops; m4 for the
+  long bias lines (vbn, vbk, vbn2, vbpc), OUTP / OUTN to the sense capacitors and the MIM top plates. Ports are labels on metal in
+  the top cell: VDD (m2 rail over row 1), VSS (m2 lines), IBT (the m1 gate line), INP and INN (the
+  pair's gate lines), OUTP and OUTN (m2 at the cascodes' drains), VCM (m2 at MC2's gate).
+
+What was matched: the pair (common centroid, interdigitated by finger pairs, end dummies); the
+output legs, cascodes, output NMOS and clamps (mirror images about the axis); the loads
+(interleaved ABBA by unit, near common centroid) and their resistors (one array of equal strips with
+dummies); the sense resistors (side by side, one orientation, dummies); the Miller arrays (mirror
+images). Not matched beyond placement: the bias replicas (MNK1, MNK2, MNB2, MNC).
+
+### Failures met, cause and fix
+
+- **Via1 refused ("Via1 width must be at least 0.26um") at every via.** Cause: the script set
+  `units microns`; the kit's `sky130::via1_draw` reads the box with `magic::i2u`, which assumes
+  internal units, and saw 0.0013 um. Fix: no `units` command; coordinates carry `um` and are rounded
+  to the 5 nm grid as strings (`format %.3f`), so that float sums don't round a via's side below
+  0.26.
+- **7,159 Magic DRC errors, poly resistor over diffusion.** Cause: `select cell RS; rotate 90` turned
+  the sense-resistor cell about the box, not about its own origin, and dropped it onto the input pair.
+  Fix: the turn is given to `getcell` (`getcell CELL child 0 0 parent X Y 90`).
+- **Metal3 minimum area (6 errors)** at the m1-to-m4 via stacks on the nulling resistors' pads: the
+  via2 and via3 landing pads are below 0.24 um2. Fix: a 0.6 um m3 square on each such stack.
+- **LVS: OUTP and OUTN shorted.** Cause: the m3 jog from OUTP's riser into its Miller array's bottom
+  plate (y = 12) crossed the m3 riser that takes vcms from the sense strips up to the error pair;
+  on the right, the tap into the last RSN strip crossed the same kind of riser. Fix: the jog runs at
+  y = 10.6, under the riser's start; RSN's chain was reversed (OUTN enters strip 4 from the right, vcms
+  leaves strip 7), so that no tap crosses a riser.
+- **LVS: vbk and vbn2 on VDD.** Cause: the follower clamps' drain riser to VDD (m3 at the drain
+  column) lay 0.4 um from the vbk drop onto the same device's gate, both 0.6 um wide: they overlapped.
+  Fix: the drain goes out 1.2 um beside the device on m2 before rising.
+- **The drawn OTA1 doubled the whole modulator's transient.** First version: pair of 2 x 100 fingers
+  (w 10), each load's resistor its own cell under its source (100,434 um2); the load resistors then
+  moved into one array (69,030 um2) and the sense strips gained dummies. Its extraction had 374
+  devices against the schematic's 114 (each finger is a device, 204 of them the pair's), and
+  `mod_dc` at tt took 8 min 29 s against 4 min 15 s on the schematic (both run in turn on the shared
+  machine, load about 6), over the plan's 6 minutes a transistor transient. Fix: the pair as nf 40,
+  w 25 a finger (84 drawn fingers, 258 devices in all, 62,005 um2); the noise at tt on the schematic
+  was 2.1011 uVrms with nf 40 against 2.1009 with nf 100 (`noise`, `--schematic`), ota1_loop at tt
+  alike (72.34 / 61.87 deg against 72.33 / 61.87).
+
+### Figures (signoff 1.6c , final layout)
+
+`signoff run signoff/ota1.toml`: SIGNOFF PASS; drc (the kit's KLayout deck and Magic's full rules)
+0 errors, lvs match, pex, spec `ota1_a0` 81.88 dB (tt), 86.91 (ss_cold), 75.33 (ff_hot), limit
+>= 70 dB; area 62,005 um2, wiring 3.72 pF.
+
+With ota1 extracted (`signoff sim signoff/meret_shunt.toml BENCH --corner C`; bias and dac1
+schematics):
+
+| corner | pm_dm (deg) | pm_cm (deg) | ugf_dm / f_int | a0_db | leg_ua / leg_need_ua | cm_err_mv (two starts) |
+|---|---|---|---|---|---|---|
+| tt | 73.10 | 61.65 | 2.042 | 81.65 | 19.74 / 16.89 | 0.016 .. 0.118 |
+| ss_cold | 70.90 | 65.22 | 2.434 | 85.86 | 17.96 / 15.80 | 3.00 .. 3.06 |
+| ff_hot | 73.88 | 60.02 | 1.893 | 74.92 | 22.02 / 18.43 | 2.55 .. 2.96 |
+
+The same loop bench on the schematic at tt (`--schematic`): pm_dm 72.34, pm_cm 61.87, ugf_dm / f_int
+2.204: the drawn OTA1 crosses 7 % lower, with 0.8 deg more DM margin and 0.2 deg less CM margin.
+
+At two crossings (`signoff sim signoff/crossings/crossings.toml BENCH --corner C`, which includes
+signoff/meret_shunt.toml and so the drawn OTA1), final layout: ota1_loop at ss_rclow (the corner
+that set Cc) pm_dm 60.72, pm_cm 61.54, ugf_dm / f_int 3.65; ota1_start at ff_rchigh 0.81 .. 3.25 mV.
+The other crossings were not run on the layout.
+
+With the first drawn version (pair of 2 x 100 fingers), before the pair went to nf 40: tt 72.78 /
+61.42 deg, cm_err 0.025 .. 0.077 mV; ss_cold 70.41 / 65.03, 2.95 .. 3.00; ff_hot 73.71 / 59.78,
+2.59 .. 3.00; ss_rclow 60.30 / 61.28; ff_rchigh start 0.88 .. 3.29 mV.
+
+Other benches that include ota1, on the final layout at tt: `noise` 2.101 uVrms (the row's limit 2.0,
+missed as on the schematic, 2.10); `offset` sigma 0.193 mV over the 30 samples (0.212 on the
+schematic in the README's run; each drawn finger now has its own mismatch draw); `mod_dc` mean
+0.39826, supply 131.13 uA (schematic 0.39826, 131.14). Run side by side (machine load about 11),
+`mod_dc` at tt took 7 min 23 s with the drawn OTA1 and 4 min 54 s on the schematic: still 1.5 times
+the schematic's transient, and over the plan's 6 minutes at that load.
+
+Largest extracted wiring capacitances (final): tail to VSS 1.07 pF (the pair's two n-wells over the
+substrate), OUTP to kcp and OUTN to kcn 0.26 pF (the Miller plates' wiring), INP and INN to the tail
+0.19 pF, VSS to vbn 0.17 pF, INP to xn and INN to xp 0.107 pF.
+
+### From spice/ota1.spice's former header and device comments (as they stood)
+
+The header described the ports, currents and sizing; parts of it had gone stale (it still gave 8
+output-leg units, 20 uA, while the devices had 9 units, 22.5 uA a side).
+
+- Fully differential two-stage Miller amplifier: PMOS input pair on resistively degenerated NMOS
+  loads, NMOS common-source output stage with NMOS and PMOS cascodes, Miller capacitors with nulling
+  resistors, resistive-sense CMFB acting on part of the pair's tail. OUTP - OUTN = A (INP - INN);
+  A0 71 to 85 dB over the seven corners (the three signed-off ones and the crossings) with R2 as the
+  load (ota1_loop).
+- Ports. INP, INN: the summing nodes (pin common mode + 13 mV: -60 to +75 mV, +-10 mV a side).
+  OUTP, OUTN: VCM common mode, +-0.125 V a side in operation, linear to +-0.25 V. VCM: 0.9 V from
+  bias, gate of the CMFB pair only (no DC current). IBT: bias sinks Iref (5 uA) out of it, into a
+  diode of two PMOS units: the port sits about 1.19 V below VDD at tt (1.29 V at ss_cold, 1.10 V at
+  ff_hot).
+- Current from VDD at tt: 93.6 uA measured with the 5 uA of IBT that bias sinks (35 pair, 2 x 20
+  output legs, 2.5 CMFB, 5 x 2.5 bias branches, 5 IBT diode) — from before the legs went to 9 units.
+- Units: PMOS w 4 l 2 at 2.5 uA (0.18 V over threshold, 0.15 to 0.19 V of saturation voltage); NMOS
+  load unit w 10 l 20 over 85 um of w 0.35 res_high_po (about 85 kohm, 0.21 V); plain NMOS unit w 5
+  l 20 at 2.5 uA. Every ratio is a whole number of repeated unit instances: a wider device falls in
+  another of the kit's model bins and width terms (a 40/20 load against a 5/20 diode made an 11 %
+  tail/load imbalance and a 48 mV output CM error in the first cut).
+- Input pair w 1000 l 4 (4000 um2 a side) at 17.5 uA, n-well tied to the common source: flicker
+  noise sets the area (design review F3); weak inversion (gm/Id about 17) for thermal noise; no body
+  effect, so the tail keeps 0.35 V at the top of the input range at ss_cold. It puts about 14.6 pF on
+  each summing node (Cgs 11.8 pF, Cgb 2.8 pF), which the loop bench includes.
+- Loads: 7 degenerated units a side (17.5 uA). The 0.21 V across each unit's resistor cuts the MOS's
+  noise current by (1 + gm R)^2 = 8; the loads then give 17 % of the op-amp's noise power.
+- Output legs (then 8 PMOS units, 20 uA; 18.2 uA measured at VCM + 0.125 V) against 1.2 x the
+  integrator's peak current (17.2 uA with C1 = 40 pF and R2 = 105 kohm, review F3); NMOS w 100 l 0.5
+  (gm/Id 22, gm 0.49 mS: the output pole on about 8 pF of C1 in series with the summing node) under a
+  w 40 l 0.5 cascode (gate vbn); PMOS cascode w 64 l 1.
+- Compensation: 5.8 pF (two 38 um MIM units) with 4.1 kohm (w 1.41 l 17 res_high_po) a side, from the
+  first-stage output to the opposite-phase output. Cc sets both loops' crossover (gm1/Cc for DM; the
+  Miller capacitance also holds the first stage's common mode): with slow, cold MOS (gm1 1.3 x) and
+  the MIM at its low corner, 5.2 pF let the DM crossover reach 5.3 MHz and the CM one 0.85 MHz, 55
+  and 54 deg (ss_rclow); 5.8 pF gives 61 and 58 deg there, for a crossover 10 % lower (ugf/f_int 1.6
+  to 3.0 over the corners, was 1.7 to 3.4). With C1 = 40 pF the output pole is about gm5/(C1 in
+  series with Csum) = 7 MHz; the zero of the resistor sits above it. A larger resistor lifts the
+  loop's high-frequency floor (at ss_cold, where gm1 is 1.3 x, the crossover jumps to 10 MHz at
+  4.1 pF / 6 kohm with 42 deg); a smaller Cc raises the crossover and loses the margin.
+- CMFB: 2 x 370 kohm sense (w 0.35 l 400) with 0.58 pF across each (0.3 pF left a lag of the sense
+  resistors into the pair's gate capacitance near the CM crossover: about 1 deg more margin); NMOS
+  pair w 20 l 1 (weak inversion) on a 2.5 uA tail; its cmc diode drives 4 units of the tail (5 uA of
+  35 at balance, 0 to 10 uA): a CM loop of 0.75 to 1 MHz, under the pair's source-node pole (4 MHz).
+- Clamps on the first-stage outputs xn, xp (off in operation): a PMOS with its gate at VSS keeps them
+  below about 1 V, an NMOS follower w 6 l 0.5 from its own replica line vbk about 0.1 V under their
+  level in operation. vbk is a replica of M5 (w 100 l 0.5 at 1/8 of M5's current density, xn - 0.08
+  to 0.1 V) under a 10.7 x copy of the follower, so the follower carries 1/10.7 of 2.5 uA / 8 (5 to
+  20 nA) at every corner. It was on vbn, whose 0.21 V of degeneration drop follows the resistor
+  corner and xn does not: vbn - xn went from 0.33 V (ss, R low) to 0.50 V (ff, R high), where the
+  follower leaked 0.23 uA a side into xn, xp (A0 61 dB, and a static CM error of -14.5 mV that the
+  CMFB's 5 uA of authority could not take out). Without them a start with the outputs at a rail
+  drives the pair into triode (60 pF on the tail and xn, xp) or the output devices far off, and the
+  CMFB's 5 uA took over 5 us to recover (the first start-up failure).
+- vbn: two PMOS units into two degenerated NMOS load units (diodes, the loads' density); also the
+  output NMOS cascode gate. Two, not one: the 14 loads' gate-source capacitance (about 15 pF) couples
+  their source nodes' swing at a start into vbn, and one diode (about 100 kohm) took 2 us to settle
+  it (6 to 8 mV of CM error 5 us after a release at ff, R and C high); two halve that time.
+- vbn2: one PMOS unit into a plain NMOS unit diode, for the sinks with no room for degeneration: the
+  CMFB tail (0.3 V) and the PMOS cascode bias (0.05 to 0.3 V).
+- Clamp sizing: the follower holds xn, xp about 0.1 V under their level in operation, near M5's
+  threshold, so a start with the outputs at VSS leaves them there and not at 0.3 V (w 1 l 1 from
+  vbn: 0.35 V under, 34 to 375 mV of CM error 5 us after release at ss_cold); w 2 from vbk is too
+  weak at ff (9 to 31 mV); w 6 under a w 32 copy leaked 30 nA (A0 69 dB at ff, R high), under w 64 it
+  keeps 71 dB.
+
+### The schematic changes, checked
+
+- Cc: the kit's MIM model is C = camimc (w - 0.025)(l - 0.025) + cpmimc 2 (w + l - 0.05) with 2 fF/um2
+  and 0.19 fF/um (m3_dw = -0.025 um): two 38 um units give 5826 fF; four 26.82 um units give 5826 fF
+  (within 0.01 %).
+- Sense resistors: the solver's rule for a w 0.35 strip (994.94 ohm/um plus 963 ohm of heads,
+  spice/params.spice) gives 398.9 kohm for one 0.35/400 and 4 x (994.94 x 99.27 + 963) = 398.9 kohm
+  for four 99.27 um strips.
+
+## DAC1 drawn with the bias's reference unit (layout/dac1.tcl)
+### Method
+
+- `layout/dac1.tcl` (Magic, `make layout-dac1`) places every device with the kit's generator
+  (`magic::gencell sky130::sky130_fd_pr__pfet_01v8`) and wires it by painting metal, vias and labels;
+  it prints Magic's DRC count and writes build/layout/dac1.gds. No router, no own generator library.
+- The generator places the instance with the lower-left of its FIXED_BBOX (the guard ring's centre
+  line) at the box's corner; the script places each device by that corner.
+- The generator's `w` is per finger (`w 8 nf 2` draws two 8 um fingers); the schematic's w is the
+  total. So the units (schematic w=40 nf=2) are drawn as two `w 20 l 20 nf 1` fingers each, and the
+  switches and cascode (w=8 nf=2) as `w 4 l 0.5 nf 2`. LVS (netgen, parallel devices merged) matches
+  8 devices and 8 ports.
+- Common-centroid group, one row of eight 20/20 fingers: D A B R R B A D (A = ms1, B = ms2,
+  R = mpr, D = dummy); each device's two fingers are placed symmetrically about the centre.
+  Every finger has its own n-tap guard ring (VDD); neighbouring rings coincide (pitch 21.43 um), so
+  each finger, dummies included, sees the same surroundings. All fingers in the same orientation
+  (source left, drain right, gate contact at the bottom). Dummies: gate, source and drain at VDD,
+  which LVS drops as shorted devices (one comment line in spice/dac1.spice says so).
+- Gates down to the IB bus (metal1) under the group; drains up to three metal2 buses nr, A1, A2
+  over it; VDD on a metal2 bus across the middle of the row with a via on every ring strip
+  (sources tied to the rings on metal1).
+- Cascode and the four switches in one row right of the group, same orientation, pitch 5 um, each in
+  its own n-well with its ring tied to its source side (body = A1, A2, nr; wells 1.75 um apart, the
+  first 1.31 um from the group's). Outer diffusion strips are the source side (up to the buses on
+  metal1), the middle strip the output (down on metal2 to OUTP, OUTN, REF on metal3); gates from
+  the bottom contacts down to the D and DB buses (metal3). The cascode's gate line (VSS) runs down
+  into the substrate ring.
+- A VSS metal3 shield between the data lines and the outputs, fed from the cascode's gate line.
+  Extracted coupling D-OUTN 1.19 fF, DB-OUTP 1.22 fF, D-OUTP 0.22 fF, DB-OUTN 0.17 fF (without the
+  shield, in the first floorplan: D-OUTN 1.19 fF against DB-OUTP 3.29 fF, DB's bus beside OUTP's).
+- A p-tap ring (li and metal1, VSS) round the block. Ports labelled in the top cell: VDD (m2),
+  IB (m1), VSS (m1), D, DB, OUTP, OUTN, REF (m3).
+- Block 202.9 x 29.7 um, area_um2 6022, wiring 631 fF (signoff run signoff/dac1.toml). The first
+  floorplan (switch row over the middle of the group, bus stack above it) was 178.4 x 42.4 um, 7562 um2,
+  with about 2000 um2 empty beside the switch row.
+
+### Failures, with cause and fix
+
+- **Magic DRC: 120 errors on the first cut** (via.5a: metal1 overlap of via1 < 0.03 um in one
+  direction; via2.4a: metal2 overlap of via2 < 0.045 um). Cause: Magic's via types drawn 0.32 and
+  0.40 um square carry only the minimum enclosure. Fix: every via gets metal squares of 0.44
+  (via1) and 0.52 um (via2) on both its layers.
+- **Two generated cells at one box corner**: Magic refused the second ("Can't place a cell on an
+  exact copy of itself"), in a trial script. Fix: each instance placed at its own corner.
+- **bias_loop stopped on the extracted dac1** ("no such device or model name
+  m.xla.xd1.xmpr.msky130_fd_pr__pfet_01v8"): the bench read Iref and Vdsat from the device xmpr
+  inside dac1, which the extracted netlist renumbers. Fix: Iref from an ammeter at dac1's REF, and
+  Vdsat from a copy of the 40/20 unit in the bench whose gate and drain follow copy A's IB1 and nr
+  through ideal buffers. On the schematic at tt both give the old figures (vdsat 0.229793 V from
+  either; iref 4.807410 uA from the ammeter against 4.807409 uA from the device; a scratch run
+  printing both).
+- **The mismatch stretch row first gave no value**: a statistic needs one value a sample, and
+  dac1_ratio printed `ratio` four times. Fix: the bench also prints `ratio_far`, the case
+  farthest from 2.
+- **The noise bench gave no figure at ss_cold, 85 C, on the compact layout's extracted dac1**
+  (signoff run signoff/meret_shunt.toml): gmin and source stepping failed, and ngspice's transient
+  op left OTA1's outputs at 8 and 11 mV (op_dev_mv 892), so the bench refused the point. On the
+  first floorplan's extraction and on the schematic the same op converged (2.209 uV): the Newton
+  path, not the circuit, changed. Fix: benches/noise.sp starts Newton from the loop's state
+  (.nodeset of OTA1's outputs at VCM and bias's forced node REF at VREF/2); gmin stepping then
+  converges, vn_uvrms 2.101 / 2.2088 / 1.9809 at tt / ss_cold / ff_hot (85 C), as before.
+- **DB coupled to OUTP 2.8 times as much as D to OUTN** (extracted, first floorplan): DB's bus ran
+  beside OUTP's. Fix: the VSS shield between the data lines and the outputs (above).
+
+### Figures (signoff sim signoff/meret_shunt.toml BENCH --corner C; dac1 extracted, bias schematic)
+
+Final layout (commit e8507c2):
+
+| bench | figure | tt | ss_cold | ff_hot | schematic dac1 (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|
+| blk_dac1 | ratio | 2.0002 | 2.0002..2.0003 | 2.0002 | same |
+| blk_dac1 | i_on_ua | 9.6157..9.6159 | 8.8243..8.8246 | 10.736 | same |
+| blk_dac1 | ib_below_vdd (V) | 1.3072 | 1.3811 | 1.2467 | 1.3072 / 1.381 / 1.2467 |
+| bias_loop | pm (deg) | 64.19 | 59.73 | 65.40 | 64.32 / 59.90 / 65.51 |
+| bias_loop | vsd_margin_mv | 543.3 | 271.77 | 799.7 | 543.3 / 272.23 / 799.24 |
+| bias_loop | iref_ua | 4.8074 | 4.4117 | 5.3675 | same |
+| bias_start | err_pct | 0.00031 | 0.0010 | 0.0000065 | 0.00033 / 0.0013 / 0.0000071 |
+
+(bias_start's err_pct moves by about 1e-3 % between layouts and runs: transient step noise, far
+under the 1 % limit.)
+
+- dac1_ratio (signoff run signoff/dac1.toml): ratio 2.0002 to 2.0003 at the three corners (row
+  1.99 to 2.01 met). Over 30 mismatch samples at tt, mean -/+ 3 sigma: 1.991 to 2.0105 on the final
+  layout, 1.987 to 2.0114 on the first floorplan (sigma 0.0033 and 0.0040: the extracted devices'
+  order, and so their draws, changed; 30 samples estimate sigma to about 13 %). So sigma is about
+  0.2 % and 3 sigma 0.5 to 0.6 %, at or over the 0.5 % that full scale gives DAC1's ratio: the
+  Pelgrom spread of the 20/20 fingers (800 um2 a unit), which placement does not remove; it needs
+  more gate area or a trim of full scale. The stretch row prints it; it gates nothing.
+- mod_dc at tt (whole modulator, dac1 extracted, first floorplan): mean 0.39826, idd 131.19 uA;
+  on the schematic 0.39826, 131.13 uA. (The README's 126.4 uA predates this branch's first commit.)
+
 ## ota2, dac2, dac3, comp, retime
 
 - **comp had hysteresis above 1 mV** (each decision repeated the last): the NAND SR latch loaded the
@@ -452,6 +755,28 @@ was not run at the crossings.
   ff_hot). At ff_hot_lowv ota1_loop's operating point falls back to the transient op (summing-node
   CM 6.7 mV, half the current), even with .nodeset on the bias's forced node and gate line; its
   figures there are not trusted (listed). ota1_start converges at all seven corners (3.67 mV worst).
+
+### The crossings in this issue, on the drawn core
+
+`make crossings` on the committed circuits with OTA1 and DAC1 extracted (the block benches, then
+mod_adverse at ±20 mV at the four crossing corners), run once while other simulations shared the
+machine (a load of 11 to 17 on 8 cores):
+- met there: ota1_cmfb_start (3.84 mV at worst, ss_rclow), ota2_pm_dm (100.19° at worst) and ota2_pm_cm
+  (70.31°), bias_pm (59.53°, ss_rclow), bias_start (1.4e-9 %), bias_start_cases (0.093 % at worst).
+- not measured: ota1_loop at three corners and blk_ovld at two timed out (3 minutes) under that load
+  (listed, `crossing_blocks_drawn`).
+- mod_adverse (mean, early, x1_pk_v, ovl_win): ff_hot_lowv 0.7969 / −0.7972, early ±0.781, x1 0.147 /
+  0.139 V, detector idle; ss_cold_highv 0.7969 / −0.7971, early ±0.8125, idle; ff_rchigh 0.7971 /
+  −0.7972, early ±0.781, idle; ss_rclow −20 mV −0.7974, idle, but **+20 mV: mean 0.7918, early 0.656,
+  x1 0.329 V, OVL high in the window**: the hand-off re-triggered the detector (review A1), listed
+  (`recovery_handoff`). The supply current reached 162.6 µA at ss_rclow (+20 mV: Iref follows 1/R,
+  and the recovery's 20 µA ran in the window).
+- **the comparator's inputs rise above VDD** at every crossing: by 288 mV (ff_hot_lowv), 313 mV
+  (ss_cold_highv), 260 mV (ss_rclow), 332 mV (ff_rchigh), while integrator 2 sits at its rail in the
+  overload (review R3): not bounded, listed (`comparator_input_room`).
+- `make recovery` (the return phase swept over one detector cycle) was started and stopped unfinished
+  to leave the machine to the crossings and CI: not run. `make testmode-change` did not finish in its
+  30 minutes under that load: not run to the end (listed, `testmode_change_run`).
 
 ## Blocks: ports, levels and currents
 
