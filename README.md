@@ -28,7 +28,49 @@ VREF ─► BIAS: OTA forces VREF/2 on 48 R1 units + 48 SWN replicas; DAC1's uni
 
 ## Results
 
-@RESULTS@
+Every figure below is from one run of `.ci/run` on a clean clone of this repository (signoff 1.6c,
+2026-12-23, 8 cores, 35 min 29 s in all), `signoff run` on `signoff/meret_shunt.toml`,
+`signoff/ota1.toml` and `signoff/dac1.toml`. OTA1 and DAC1 are drawn: every bench that holds them
+simulates their extracted netlists (capacitance only); every other block is its schematic, with
+junction areas and estimated wire loads (signoff's table therefore says "schematic" for the whole
+modulator's rows). Corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, R and C high), ff_hot
+(ff, 1.98 V, 85 °C, R and C low). Only SIGNOFF PASS is signed off: the models configuration ends
+SIGNOFF OPEN with the items of `signoff/pending` open (that run ended SIGNOFF FAIL on six project rows
+that were not yet listed; they are listed now as misses); ota1 and dac1 end SIGNOFF PASS.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| bitstream mean at +10 mV (ideal 0.4), OTA1 and DAC1 extracted | 0.38 to 0.42 | 0.3981 | 0.3977 | 0.3978 | met |
+| mean at −20 mV, input CM −50 / +50 mV (ideal −0.8) | −0.82 to −0.78 | −0.7983 / −0.7961 | | | met (tt, as the row says) |
+| test-mode mean (ideal 0.500) | 0.48 to 0.52 | 0.4987 | 0.4961 | 0.5011 | met |
+| supply current, normal mode, +10 mV | ≤ 140 µA | 134.5 µA | 122.5 | 151.2 | met at tt (the row's corner); the most over all benches and corners, 153.4 µA (ff_hot, mod_overload), is for the datasheet |
+| OTA1 in its RC loop: phase margin DM / CM | ≥ 55° | 72.8 / 61.5 | 70.6 / 65.1 | 73.6 / 59.9 | met |
+| OTA1 CMFB start from each rail: CM error at 5 µs | ≤ 10 mV | 0.12 | 3.06 | 2.96 | met |
+| OTA2 in its RC loop (real bias): phase margin DM / CM | ≥ 55° | 102.0 / 70.7 | 101.3 / 71.9 | 103.1 / 70.3 | met |
+| bias loop phase margin | ≥ 55° | 64.2 | 59.7 | 65.4 | met |
+| bias start-up, 10 µs ramp: error 20 µs after | ≤ 1 % | 7e-9 % | 7e-9 % | 6e-10 % | met |
+| input noise 100 Hz–10 kHz at 85 °C, .noise estimate | ≤ 2.0 µVrms | 2.101 | 2.208 | 1.981 | missed at tt and ss_cold (listed, three attempts) |
+| offset before trim: σ of 30 samples | ≤ 2 mV (stretch 1 mV) | 0.226 mV | | | met, and the stretch row |
+| model SNDR; model against transistors; decimator rows | | | | | not built (listed) |
+| *project rows* | | | | | |
+| bias start-up cases (1 ms ramp, VREF late, held and released) | ≤ 1 % | 0.030 % | 0.028 % | 0.035 % | met |
+| from the adverse start, ±20 mV: mean | ±0.78 to ±0.82 | 0.7970 / −0.7971 | 0.7971 / −0.7977 | 0.7964 / −0.7966 | met |
+| from the adverse start: early (flat, first 64 window clocks) | ±0.75 to ±0.85 | ±0.8125 | 0.7812 / −0.8125 | ±0.7812 | met |
+| after ±30 mV: mean | ±0.78 to ±0.82 | 0.7969 / −0.7974 | 0.7970 / −0.7977 | 0.7922 / −0.7924 | met |
+| after ±30 mV: early | ±0.75 to ±0.85 | ±0.8125 | ±0.8125 | ±0.6875 | missed at ff_hot (listed: a second recovery) |
+| after ±30 mV: x1 peak over the window / detector idle | ≤ 0.25 V / ≤ 0.1 | 0.132 / idle | 0.117 / idle | 0.2525 / active | missed at ff_hot (listed) |
+| comparator inputs' room below VDD, after ±30 mV | ≥ 0 mV | −306 | −226 | −378 | missed (listed, review R3) |
+| detector idle at +10 mV; detector alone: no false OVL, delay, length | ≤ 0.1; 24 to 26; 39.5 to 40.5 clocks | idle; 25.0; 40.0 | idle; 25.0; 40.0 | idle; 25.0; 40.0 | met |
+| full scale under mismatch, 30 samples | 24.4 to 25.6 mV | 24.70 to 25.28 | | | met |
+| test-mode ideal mean under mismatch, 30 samples | 0.49 to 0.51 | 0.4855 to 0.5119 | | | missed by 2 samples (listed) |
+| comparator offset under mismatch, 30 samples | ±50 mV | −34.5 to 22.5 (σ 13.2) | | | met |
+| OTA1 alone, drawn: A0 | ≥ 70 dB | 81.9 | 86.9 | 75.3 | met; DRC 0, LVS match, 62,005 µm² |
+| DAC1 alone, drawn: I1/Iref | 1.99 to 2.01 | 2.0002 | 2.0003 | 2.0003 | met; DRC 0, LVS match, 6,022 µm²; planted layout fault caught |
+
+The whole modulator's transients took about 12 to 15 minutes of CPU each in that run (the overload
+detector's logic doubled a transient's time, and OTA1's extraction added half again), 20 of them side by
+side with the rest on 8 cores; the whole of CI took 35 min 29 s, over the 30 minutes that the plan aims
+at (listed, `ci_time`).
 
 ## Set-up and use
 
