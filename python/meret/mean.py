@@ -6,6 +6,18 @@ import numpy as np
 SETTLE, WINDOW = 64, 256
 
 
+def as_plus_minus_one(bits):
+    """The bits as -1/+1 floats (0/1 are mapped to -1/+1); anything else raises."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1 or not np.all(np.isin(bits, (-1.0, 0.0, 1.0))):
+        raise ValueError("bits must be a list of 0/1 or -1/+1 values")
+    if np.all(np.isin(bits, (0.0, 1.0))):
+        return 2 * bits - 1
+    if np.any(bits == 0):
+        raise ValueError("bits mix 0 with -1")
+    return bits
+
+
 def triangle(n=WINDOW):
     """Symmetric triangle weights that sum to one."""
     k = np.arange(n)
@@ -15,13 +27,7 @@ def triangle(n=WINDOW):
 
 def bitstream_mean(bits, settle=SETTLE, window=WINDOW):
     """Mean of +-1 bits (0/1 are mapped to -1/+1) over `window` clocks after `settle` clocks."""
-    bits = np.asarray(bits, dtype=float)
-    if bits.ndim != 1 or not np.all(np.isin(bits, (-1.0, 0.0, 1.0))):
-        raise ValueError("bits must be a list of 0/1 or -1/+1 values")
-    if np.all(np.isin(bits, (0.0, 1.0))):
-        bits = 2 * bits - 1
-    elif np.any(bits == 0):
-        raise ValueError("bits mix 0 with -1")
+    bits = as_plus_minus_one(bits)
     if len(bits) < settle + window:
         raise ValueError(f"{len(bits)} bits: the mean needs {settle + window}")
     return float(triangle(window) @ bits[settle:settle + window])
@@ -34,13 +40,7 @@ def early_mean(bits, settle=SETTLE, length=EARLY):
     """Flat mean of +-1 bits (0/1 mapped to -1/+1) over the `length` clocks right after `settle`
     clocks: the triangle-weighted mean gives these clocks little weight, so a loop that regulates
     late shows here first."""
-    bits = np.asarray(bits, dtype=float)
-    if bits.ndim != 1 or not np.all(np.isin(bits, (-1.0, 0.0, 1.0))):
-        raise ValueError("bits must be a list of 0/1 or -1/+1 values")
-    if np.all(np.isin(bits, (0.0, 1.0))):
-        bits = 2 * bits - 1
-    elif np.any(bits == 0):
-        raise ValueError("bits mix 0 with -1")
+    bits = as_plus_minus_one(bits)
     if len(bits) < settle + length:
         raise ValueError(f"{len(bits)} bits: the early mean needs {settle + length}")
     return float(bits[settle:settle + length].mean())
