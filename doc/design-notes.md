@@ -97,6 +97,12 @@ Each attempt was read by a reviewer who had no part in it before it was built
   vin_d=0.02,-0.02`, `mod_dc`): mod_adverse 0.7968 / −0.7971 (early 0.781 / −0.781), mod_overload
   0.7968 / −0.7970 (early 0.781 / −0.781), mod_dc 0.3980 at 134.4 µA. The figures at every corner are
   the signoff run's (README, review table).
+  In the clean-clone CI run (README): the means from the adverse start and after ±30 mV are met at the
+  three corners, but at ff_hot after ±30 mV the hand-off ran a second recovery inside the window
+  (early ±0.6875, x1 peak 0.2525 V, OVL high there): the review's finding A1, seen in circuit; so also at
+  the crossing ss_rclow from the adverse start at +20 mV (early 0.656). These three attempts are the
+  record that R1 asks for; the hand-off (a taper of g at the end of the recovery, a shorter detection)
+  is the next step, and the misses stay listed with their figures.
 
 ## bias and inmux
 
