@@ -36,7 +36,8 @@ junction areas and estimated wire loads (signoff's table therefore says "schemat
 modulator's rows). Corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, R and C high), ff_hot
 (ff, 1.98 V, 85 °C, R and C low). Only SIGNOFF PASS is signed off: the models configuration ends
 SIGNOFF OPEN with the items of `signoff/pending` open (that run ended SIGNOFF FAIL on six project rows
-that were not yet listed; they are listed now as misses); ota1 and dac1 end SIGNOFF PASS.
+that were not yet listed; they are listed now as misses, and a second clean-clone run on the final
+commit, 37 min 31 s, gave the same figures and ended SIGNOFF OPEN); ota1 and dac1 end SIGNOFF PASS.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
