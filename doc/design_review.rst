@@ -202,7 +202,7 @@ minor.
      - moderate to minor
      - C5, C6 gone with the clamp; C7 is R3; C8: a bench that switches TEST during a run
      - mod_testchange (``make testmode-change``, tt, outside CI)
-     - see the design notes for its figures
+     - not run to the end in this issue (listed, ``testmode_change_run``)
    * - B1: the recovery DAC ended on the bit makes a limit cycle (attempt 2)
      - tt, +20 mV after +30 mV: a 51-clock cycle, mean about 0.37 (scratch run)
      - serious
@@ -213,8 +213,8 @@ minor.
      - one return phase per corner
      - serious
      - ``make recovery``: seven return phases at three corners (outside CI)
-     - its results in the design notes
-     - partly (A1)
+     - started and stopped unfinished in this issue: not run
+     - open (A1)
    * - B3: switching 20 µA of sources on IB1 moves I1 by ±8 %
      - tt, ff_hot (scratch run)
      - moderate
@@ -233,7 +233,8 @@ minor.
      - serious
      - not mended in this issue; a taper of g over the last 16 clocks removes it at nominal and fast
        RC but is too slow at slow RC (the reviewer's model)
-     - ``make recovery`` (design notes); CI's rows test one phase a corner
+     - the overload rows at ff_hot in signoff run (missed there: early ±0.6875) and mod_adverse at
+       the crossing ss_rclow (early 0.656); ``make recovery`` not run
      - open, listed (``recovery_handoff``)
    * - A2: 64 clocks missed by construction from a full rail
      - OVL rises 25 clocks after the last change and lasts 40: a hand-off at clock 65 or later; at

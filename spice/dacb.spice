@@ -1,9 +1,9 @@
 * dacb: recovery DACs, twice DAC1, DAC2 and DAC3 in parallel with them while the overload detector holds EN
 .subckt dacb VDD VSS D DB EN IBC IB2 IB3 O1P O1N O2P O2N O3P O3N
 
-* While EN is high every feedback path carries three times its current, so the loop is the normal
-* loop with its input divided by three and its states scaled by three: it leaves any overload as a
-* loop at +-0.27 FS would, with OTA1 and OTA2 in their closed loops throughout. With EN low every
+* While EN is high every feedback path carries three times its current, so with ideal op-amps the
+* loop is the normal loop with its input divided by three and its states scaled by three (OTA1 and
+* OTA2 leave their linear range in a recovery: review A3). With EN low every
 * switch here is off and the sources draw nothing.
 
 * ---- SWITCH DRIVERS ----

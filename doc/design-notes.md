@@ -58,7 +58,7 @@ Each attempt was read by a reviewer who had no part in it before it was built
 
 - **Attempt 1, a differential clamp across OTA1's outputs** (an NMOS between OUTP and OUTN, its gate
   from a replica on a resistor so that it conducts once the lower output falls 0.28 V under VCM;
-  blk_clamp: 1 µA at 0.49 V and 20 µA at 0.70 V differential, tt; 2.2 nA at 0.125 V, 12.8 nA at
+  blk_clamp, a block bench removed with the clamp: 1 µA at 0.49 V and 20 µA at 0.70 V differential, tt; 2.2 nA at 0.125 V, 12.8 nA at
   ff_hot). mod_adverse at ±20 mV read 0.7969 / −0.7971 and mod_overload 0.7970 at tt, but the
   review found, by a scratch run, that the clamp collapses OTA1's output common mode (from 0.90 to
   0.02 V): the clamp can take only the 22.5 µA of the sourcing leg while the NMOS side sinks far more,
