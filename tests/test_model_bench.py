@@ -1,0 +1,145 @@
+"""The loop model's bench code: the deck runner (python/meret/spice_run.py) and the figures-to-parameters
+steps of python/meret/model_bench.py, on inputs with known answers."""
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from meret import model_bench as mb
+from meret import spice_run
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# ---- noise: S(f) = sw + kf / f ----
+
+def test_fit_noise_recovers_white_and_flicker():
+    f = np.logspace(2, 4, 41)
+    sw, kf = 3e-16, 2e-13
+    got_sw, got_kf = mb.fit_noise(f, np.sqrt(sw + kf / f))
+    assert got_sw == pytest.approx(sw, rel=1e-6)
+    assert got_kf == pytest.approx(kf, rel=1e-6)
+
+
+def test_fit_noise_white_alone_and_flicker_alone():
+    f = np.logspace(2, 4, 41)
+    sw, kf = mb.fit_noise(f, np.full_like(f, 2e-8))
+    assert sw == pytest.approx(4e-16, rel=1e-6) and kf == pytest.approx(0, abs=1e-22)
+    sw, kf = mb.fit_noise(f, np.sqrt(5e-13 / f))
+    assert kf == pytest.approx(5e-13, rel=1e-6) and sw == pytest.approx(0, abs=1e-24)
+
+
+def test_band_noise_known_answers():
+    # white: sw times the band's width; flicker: kf ln(100) over two decades
+    assert mb.band_noise(1e-16, 0) == pytest.approx(math.sqrt(1e-16 * 9900))
+    assert mb.band_noise(0, 1e-13) == pytest.approx(math.sqrt(1e-13 * math.log(100)))
+    # a band edge off by ten changes the answer
+    assert mb.band_noise(1e-16, 0, (100.0, 1e3)) < 0.4 * mb.band_noise(1e-16, 0)
+
+
+def test_read_noise_spectrum_refuses_garbage(tmp_path):
+    bad = tmp_path / "inoise.txt"
+    bad.write_text("1 2\n3 nan\n")
+    with pytest.raises((mb.BenchError, ValueError)):
+        mb.read_noise_spectrum(bad)
+    with pytest.raises(OSError):
+        mb.read_noise_spectrum(tmp_path / "missing.txt")
+
+
+# ---- the op-amp fitted to the loop bench's crossing ----
+
+def crossing(a0, g, p2, r, c, cx):
+    """The 0 dB crossing and phase margin of the model's integrator loop, by a fine scan."""
+    w = np.logspace(4, 10, 200001)
+    s = 1j * w
+    t = a0 / ((1 + s * a0 / g) * (1 + s / p2)) * s * r * c / (1 + s * r * (c + cx))
+    k = np.nonzero(np.abs(t) < 1)[0][0]
+    return w[k] / (2 * math.pi), 180 + math.degrees(np.angle(t[k]))
+
+
+@pytest.mark.parametrize("g,p2", [(2.8e7, 2.1e7), (6e7, 1.5e8)])
+def test_fit_opamp_recovers_gbw_and_second_pole(g, p2):
+    a0, r, c, cx = 6700.0, 2700.0, 40e-12, 14.6e-12
+    fu, pm = crossing(a0, g, p2, r, c, cx)
+    got_a0, got_g, got_p2 = mb.fit_opamp(20 * math.log10(a0), pm, fu, r, c, cx)
+    assert got_a0 == pytest.approx(a0)
+    assert got_g == pytest.approx(g, rel=2e-3)
+    assert got_p2 == pytest.approx(p2, rel=2e-3)
+
+
+def test_fit_opamp_sees_the_phase_margin():
+    # the same crossing with ten degrees less margin needs a lower second pole
+    args = (76.5, 2.4e6, 2700.0, 40e-12, 14.6e-12)
+    _, _, p2_a = mb.fit_opamp(args[0], 77.0, *args[1:])
+    _, _, p2_b = mb.fit_opamp(args[0], 67.0, *args[1:])
+    assert p2_b < 0.8 * p2_a
+
+
+# ---- the large-signal curve ----
+
+def test_slope_table_shape_sign_and_scale():
+    steps = mb.SLOPE_STEPS_MV
+    # a compressing curve given with the wrong sign: made positive, unit slope scaled to gbw
+    measured = {s: -1e-6 * math.tanh(s / 80) for s in steps}
+    table = mb.slope_table(measured, 3e7)
+    v = np.array([x for x, _ in table])
+    s = np.array([y for _, y in table])
+    assert np.all(np.diff(v) > 0) and s[v == 0][0] == 0
+    assert s[v == 1e-3][0] == pytest.approx(3e7 * 1e-3)
+    assert s[v == -1e-3][0] == pytest.approx(-3e7 * 1e-3)
+    # compression at 128 mV as measured, relative to the smallest step
+    ratio = math.tanh(128 / 80) / (128 * math.tanh(1 / 80))
+    assert s[-1] / (3e7 * 0.128) == pytest.approx(ratio, rel=1e-9)
+
+
+def test_slope_table_refuses_a_curve_that_does_not_rise():
+    steps = mb.SLOPE_STEPS_MV
+    measured = {s: float(s) for s in steps}
+    measured[64] = measured[128] + 1
+    with pytest.raises(mb.BenchError):
+        mb.slope_table(measured, 3e7)
+
+
+def test_parameters_file_roundtrip(tmp_path):
+    path = tmp_path / "run.params"
+    mb.write_params(path, {"r1": np.float64(2700.0)}, {"s1": [(np.float64(-0.001), -1.0)]}, {"nclk": 64})
+    assert path.read_text().splitlines()[1:] == ["r1 2700.0", "nclk 64.0", "s1 -0.001 -1.0"]
+
+
+# ---- the deck runner ----
+
+def test_make_deck_drops_cells_and_keeps_the_rest(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = spice_run.make_deck(spice_run.ROOT / "benches/mod_dc.sp", header, netlist,
+                               before_endc=["echo extra"])
+    lines = text.splitlines()
+    assert lines[1] == f".include {header}" and lines[2] == f".include {netlist}"
+    includes = [l for l in lines if l.lower().startswith(".include")]
+    # params.spice and the top modulator.spice stay; no leaf cell's file is included
+    assert any(l.endswith("spice/params.spice") for l in includes)
+    assert any(l.endswith("spice/modulator.spice") for l in includes)
+    assert not any(l.endswith(f"spice/{c}.spice") for l in includes for c in spice_run.CELLS)
+    # mod_bench.spice is inlined, and the extra line ends its .control
+    assert any("mod_bench.spice, inlined" in l for l in lines)
+    assert lines[lines.index(".endc") - 1] == "echo extra"
+    assert lines[-1] == ".end"
+
+
+def test_figures_parse_only_name_equals_number():
+    text = "a0_1 = 76.55\nfu = 3.2E+06\nnote: x = y\nxmax_1 = \nb=-1e-3\n"
+    assert spice_run.figures(text) == {"a0_1": 76.55, "fu": 3.2e6, "b": -1e-3}
+
+
+def test_run_returns_figures_and_fails_on_trouble(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    found = spice_run.run(CASES / "spice_run_ok.sp", tmp_path / "ok", header, netlist, need=("v_out",))
+    assert found["v_out"] == pytest.approx(0.25)
+    with pytest.raises(spice_run.SpiceError):
+        spice_run.run(CASES / "spice_run_ok.sp", tmp_path / "need", header, netlist, need=("missing",))
+    with pytest.raises(spice_run.SpiceError):
+        spice_run.run(CASES / "spice_run_bad_meas.sp", tmp_path / "bad", header, netlist)
