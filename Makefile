@@ -6,7 +6,10 @@
 #   make bench B=ota1_loop [C=tt]   one bench at one corner, while designing
 #   make layout   the drawn blocks' layouts, layout-ota1 and layout-dac1 (build/layout/*.gds, from layout/*.tcl); make check runs it first
 #   make blocks   the block benches (blk_*) at the three corners
-#   make crossings, make recovery, make testmode-change   runs outside CI, recorded in doc/design-notes.md
+#   make model    the loop model with its ideal defaults (build/model)
+#   make logic    the sinc3 decimator's bench, reset test and flow (build/dec_*)
+#   make model-bench [B=model_sndr|model_agree] [C=tt]   the loop model's bench at one corner
+#   make crossings, make recovery, make testmode-change, make records   runs outside CI, recorded in doc/design-notes.md
 # The Python packages (requirements.txt) go into a virtual environment, build/venv, made on first use;
 # every command below, signoff's post scripts too, runs with it first on PATH.
 
@@ -18,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mod check test signoff params bench crossings blocks venv testmode-change recovery layout layout-ota1 layout-dac1
+.PHONY: all mod check test signoff params bench crossings blocks venv testmode-change recovery layout layout-ota1 layout-dac1 logic model-bench records model
 all: mod
 
 venv: $(VENV)/.done
@@ -102,3 +105,26 @@ recovery: venv
 testmode-change: venv
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/meret_shunt.toml mod_testchange --corner tt --out build/testmode_change | tee build/testmode_change.log
+
+# The sinc3 decimator alone: its self-checking bench (with the loop model's bitstream), reset test and
+# flow, as signoff runs them (dec_bench, dec_reset, dec_flow)
+logic: venv
+	SIGNOFF_DIR=build/dec_bench sh rtl/dec_bench_model.sh
+	sh rtl/dec_reset.sh -o build/dec_reset
+	sh flow/dec_flow.sh -o build/dec_flow
+
+# The loop model at one corner, as signoff runs it: make model-bench [B=model_sndr] [C=tt]
+model-bench: venv layout
+	$(SIGNOFF) sim signoff/meret_shunt.toml $(or $(B),model_sndr) --corner $(or $(C),tt)
+
+# The loop model (model/) built by Verilator, with its ideal defaults: the +10 mV mean and the -3 dBFS
+# SNDR (model/example.sh)
+model: venv
+	PYTHON=$(PYTHON) sh model/example.sh build/model
+
+# The loop model's long records (outside CI): SNDR against amplitude, the -3 dBFS spectrum with 2^16
+# words, the DC range with overload, idle tones, the NTF, at tt and 85 C; the plots are copied into
+# doc/ (generated: python/meret/model_bench.py, records)
+records: venv layout
+	$(SIGNOFF) sim signoff/meret_shunt.toml model_records --corner tt --at temp=85 --out build/records | tee build/records.log
+	cp build/records/spec/model_records/tt*/model_sndr_amplitude.png build/records/spec/model_records/tt*/model_spectrum.png build/records/spec/model_records/tt*/model_ntf.png doc/

@@ -11,7 +11,9 @@ none), the test or run that covers it, and its state. The reviews:
   one reviewer who had no part in it (reading, hand calculation, a behavioural model and scratch
   runs): C1 to C8 on attempt 1 (a clamp), B1 to B6 on attempt 2 (a recovery DAC ended on the bit),
   A1 to A5 on attempt 3 (the one built). The attempts are in the design notes, "Overload and start-up
-  recovery".
+  recovery";
+- M1 to M6: findings of the runs that built the real-number loop model and the decimator (read by no
+  reviewer apart from the runs; design notes, "The real-number loop model and the decimator").
 
 "signoff run" is ``signoff run signoff/meret_shunt.toml`` in the CI run on a clean clone whose figures
 the README's results table gives; "signoff sim" is ``signoff sim signoff/meret_shunt.toml BENCH
@@ -88,8 +90,9 @@ minor.
      - serious
      - integrator 1 scaled to 0.125 V (C1 doubled); the model to carry OTA1's measured large-signal
        curve
-     - scratch runs in the design notes (third harmonic estimated near −91 dBc at 27 °C)
-     - fixed in the circuit; the model's rule is in its pending row (``model_sndr``)
+     - scratch runs in the design notes (third harmonic estimated near −91 dBc at 27 °C); the model
+       carries OTA1's measured curve (m_ota), and shows −77 dBc at 85 °C (M2)
+     - fixed in the circuit as far as the row: model_sndr met (M2 for its margin)
    * - R1: the loop can't leave overload in time
      - mod_adverse at +20 mV, tt, from the railed start (x1 at +1.76 V): mean 0.9513 against 0.8,
        about 285 clocks to regulate (signoff sim, first cut)
@@ -263,4 +266,51 @@ minor.
      - minor
      - none: all in the recovery's direction, or inside the supply budget
      - idd_normal
+     - recorded
+   * - M1: the model's op-amp is a fit, not the op-amp's own poles
+     - OTA1's second pole fitted at 3.3 MHz (tt, 85 °C) so that the model's integrator loop crosses at
+       the loop bench's 2.43 MHz with its 77.4°; the output stage's pole on its real load is not
+       in the model
+     - moderate
+     - none: the fit holds the loop at its crossing, where the DAC edges are settled; model_agree
+       compares the outcome with the transistors
+     - tests/test_model_bench.py (the fit on a known loop); model_agree at each corner
+     - recorded
+   * - M2: OTA1's large-signal curve costs the model's SNDR its margin
+     - model_sndr at tt, 85 °C: third harmonic near −77 dBc, noiseless SNDR 76.9 dB; with the noise
+       row's 2.1 µV the SNDR is 73.4 dB against 73; the second review's estimate was −91 dBc
+     - moderate
+     - none yet: more crossover for OTA1 (pending ``ota1_crossover``) and the chopped first
+       integrator for the noise; the model's summing-node ⟨v³⟩ is three times the transistor run's
+       (different temperature), which no transistor spectrum in ngspice can settle
+     - model_sndr (every corner, 85 °C); ``make records`` (SNDR against amplitude)
+     - open: the row met with 0.4 dB, its stretch row missed
+   * - M3: the comparator's decisions near its threshold come in runs
+     - m_comp, tt, 85 °C: first 1 at −2.45 mV going up, first 0 at +3.35 mV going down, runs of 8 or
+       9 clocks between
+     - minor
+     - none: the comparator's input moves by tens of mV a clock in the loop; the model takes the
+       centre as offset and no hysteresis; the cause is not found
+     - m_comp in each model bench (its log keeps v_up, v_dn, hys_meas)
+     - open (cause)
+   * - M4: dec_bench's model stream uses the model's ideal defaults
+     - the loop model in dec_bench has no corner's parameters
+     - minor
+     - none: the bench checks the decimator, which no corner bears on; the stream is a real MOD2
+       bitstream at −3 dBFS
+     - dec_bench
+     - recorded
+   * - M5: the model row is blind to an inverted direct path and to a larger full scale
+     - DAC3's switch gates swapped: the model's SNDR at tt rose to 74.8 dB (x2 at ±1 V, one
+       recovery); inmux's switches at w=2 (full scale 37 mV): it stayed at 73.5 to 74.5 dB (CI run)
+     - moderate
+     - none in the product (a design is never made weaker for a fault); the planted circuit fault is
+       DAC2's reference diode with one unit (a2 doubled: 67.8 dB at tt)
+     - tests/faults/dac2_reference_one_unit.patch (model_sndr)
+     - recorded
+   * - M6: the decimator's reset removal is met by the flow's hold buffers
+     - dec_flow: rst_n's removal at the fast corner holds by 0.28 ns of buffers the flow added
+     - minor
+     - none: rst_n is asynchronous, and its release is the system's (constrained in flow/sinc3.sdc)
+     - dec_flow (hold slack)
      - recorded

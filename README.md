@@ -13,7 +13,11 @@ change of the bit it triples every feedback path for 40 clocks, so the loop leav
 surge beyond full scale as a loop at a third of its input would; its output OVL is a port, and the
 bitstream is no reading while OVL is high. OTA1 with its CMFB, and DAC1 with the bias's reference unit
 that its sources copy, are drawn (Magic, the kit's generators) and simulated extracted in every bench.
-The sinc3 decimator and the real-number model are not built yet (see [What is open](#what-is-open)).
+A Hogenauer sinc3 decimator by 64 (19-bit wrap-around registers, `rtl/sinc3.sv`) turns the bitstream
+into 19-bit words at 101.5625 kS/s; it goes through the kit's stock OpenROAD flow. A real-number
+SystemVerilog model of the loop (`model/`, under Verilator), whose parameters each run measures from
+the blocks at its own corner, gives the SNDR and the long records. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
 INP ─SWN─R1─┬──────┐   C1        ┌─R2─┬──────┐   C2        ┌─R3─┬─► COMP ─► RETIME ─┬─► BS
@@ -29,15 +33,18 @@ VREF ─► BIAS: OTA forces VREF/2 on 48 R1 units + 48 SWN replicas; DAC1's uni
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone of this repository (signoff 1.6c,
-2026-12-23, 8 cores, 35 min 29 s in all), `signoff run` on `signoff/meret_shunt.toml`,
-`signoff/ota1.toml` and `signoff/dac1.toml`. OTA1 and DAC1 are drawn: every bench that holds them
-simulates their extracted netlists (capacitance only); every other block is its schematic, with
-junction areas and estimated wire loads (signoff's table therefore says "schematic" for the whole
-modulator's rows). Corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, R and C high), ff_hot
-(ff, 1.98 V, 85 °C, R and C low). Only SIGNOFF PASS is signed off: the models configuration ends
-SIGNOFF OPEN with the items of `signoff/pending` open (that run ended SIGNOFF FAIL on six project rows
-that were not yet listed; they are listed now as misses, and a second clean-clone run on the final
-commit, 37 min 31 s, gave the same figures and ended SIGNOFF OPEN); ota1 and dac1 end SIGNOFF PASS.
+2026-12-23, 8 cores, on commit 4db52a7: 63 min 35 s in all, with `make records` running beside it
+for about 10 of them), `signoff run` on `signoff/meret_shunt.toml`, `signoff/ota1.toml` and
+`signoff/dac1.toml`; the transistor rows gave the same figures as the two clean-clone runs before the
+model and the decimator were built (35 min 29 s and 37 min 31 s). OTA1 and DAC1 are drawn: every
+bench that holds them simulates their extracted netlists (capacitance only); every other block is its
+schematic, with junction areas and estimated wire loads (signoff's table therefore says "schematic"
+for the whole modulator's rows); the model rows are the real-number model's, with parameters that
+each run measured from those netlists at its corner. Corners: tt (1.8 V, 27 °C), ss_cold (ss,
+1.62 V, −40 °C, R and C high), ff_hot (ff, 1.98 V, 85 °C, R and C low). Only SIGNOFF PASS is signed
+off: the models configuration ends SIGNOFF OPEN with the items of `signoff/pending` open, its three
+planted faults caught (an earlier run, 51 min 49 s, ended SIGNOFF FAIL on a planted circuit fault the
+model did not show, since replaced: design notes); ota1 and dac1 end SIGNOFF PASS.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -52,7 +59,10 @@ commit, 37 min 31 s, gave the same figures and ended SIGNOFF OPEN); ota1 and dac
 | bias start-up, 10 µs ramp: error 20 µs after | ≤ 1 % | 7e-9 % | 7e-9 % | 6e-10 % | met |
 | input noise 100 Hz–10 kHz at 85 °C, .noise estimate | ≤ 2.0 µVrms | 2.101 | 2.208 | 1.981 | missed at tt and ss_cold (listed, three attempts) |
 | offset before trim: σ of 30 samples | ≤ 2 mV (stretch 1 mV) | 0.226 mV | | | met, and the stretch row |
-| model SNDR; model against transistors; decimator rows | | | | | not built (listed) |
+| model with the sinc3 RTL: SNDR at −3 dBFS, 1 kHz, at 85 °C | ≥ 73 dB (stretch 77) | 73.44 | 73.93 | 73.94 | met (model, 2^14 words); stretch 77 dB missed |
+| model against transistors: +10 mV mean, same start | ≤ 0.01 | 0.0002 | 0.0011 | 0.0004 | met (model 0.3984 / 0.3987 / 0.3981 against 0.3981 / 0.3977 / 0.3978) |
+| decimator: self-checking bench failures; unknown bits after reset (Icarus) | 0; 0 | 0 of 12,576 words; 0 in 2,568 cycles | | | met (logic: one run) |
+| decimator through the stock flow: routing violations; setup / hold slack (slow / fast, 5 % derate) | 0; ≥ 0 ns | 0; 58.495 / 0.212 ns (787 cells) | | | met (one run) |
 | *project rows* | | | | | |
 | bias start-up cases (1 ms ramp, VREF late, held and released) | ≤ 1 % | 0.030 % | 0.028 % | 0.035 % | met |
 | from the adverse start, ±20 mV: mean | ±0.78 to ±0.82 | 0.7970 / −0.7971 | 0.7971 / −0.7977 | 0.7964 / −0.7966 | met |
@@ -70,14 +80,17 @@ commit, 37 min 31 s, gave the same figures and ended SIGNOFF OPEN); ota1 and dac
 
 The whole modulator's transients took about 12 to 15 minutes of CPU each in that run (the overload
 detector's logic doubled a transient's time, and OTA1's extraction added half again), 20 of them side by
-side with the rest on 8 cores; the whole of CI took 35 min 29 s, over the 30 minutes that the plan aims
-at (listed, `ci_time`).
+side with the rest on 8 cores; with the model benches (model_agree runs the whole modulator once
+more at each corner) and the decimator's flow, CI took 51 min 49 s alone on the machine, over the 30
+minutes that the plan aims at (listed, `ci_time`).
 
 ## Set-up and use
 
 Tools the project needs: **signoff** (the sign-off command: its last line is the verdict, and only
-SIGNOFF PASS is signed off), ngspice 45, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`,
-GNU make, patch, and Python 3 with its venv module. On a fresh machine:
+SIGNOFF PASS is signed off), ngspice 45, Magic, netgen and KLayout, Verilator (the model and the
+decimator's bench), Icarus Verilog (the reset test), Yosys and OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME` (the decimator's flow), the SKY130 kit under `$PDK_ROOT`, GNU make, patch, and
+Python 3 with its venv module. On a fresh machine:
 
     make          # the layouts, then the whole modulator at the typical corner: its bitstream mean and supply current
     make check    # the layouts, the tests, `signoff run` on every configuration in signoff/, then signoff/pending
@@ -87,8 +100,10 @@ put it first on PATH, signoff's post scripts included. `.ci/run` installs only w
 and calls `make check`. While designing, one bench at one corner: `make bench B=ota1_loop C=ss_cold`,
 or `signoff sim signoff/meret_shunt.toml BENCH --corner tt`. `make params` regenerates
 `spice/params.spice` from the loop solver; `make blocks` runs the block benches at the three corners;
-`make crossings`, `make recovery` and `make testmode-change` are runs outside CI whose results the
-design notes record.
+`make crossings`, `make recovery`, `make testmode-change` and `make records` (the loop model's long
+records and the datasheet's plots) are runs outside CI whose results the design notes record;
+`make logic` runs the decimator's bench, reset test and flow, `make model` the model with its ideal
+defaults, `make model-bench B=model_sndr C=ss_cold` one model bench at one corner.
 
 ## What is where
 
@@ -110,8 +125,22 @@ design notes record.
   the copy of the locked limits), `signoff/ota1.toml` and `signoff/dac1.toml` (kind analog: DRC, LVS,
   extraction and one row each), `signoff/crossings/` (the crossing corners, outside CI),
   `signoff/pending` (every open item).
-- `tests/`: the Python tests; `tests/faults/`: planted bugs, each a patch applied to a copy (a bias
-  start-up slip, a layout slip in `dac1.tcl`, the solver's swapped DAC delay).
+- `model/`: the real-number loop model (`loop.sv`, its parameter reader `loop_params.sv`, `top.sv`
+  with the decimator, `build.sh` for Verilator, `example.sh`) and `model/benches/m_*.sp`, the block
+  benches that give its parameters; `python/meret/model_bench.py` runs them at the run's corner
+  (`spice_run.py`: a deck through signoff's header and netlist), fits and writes the parameters, builds
+  and runs the model (signoff's model_sndr, model_agree, and model_records for `make records`);
+  `python/meret/sndr.py`: the FFT SNDR.
+- `rtl/`: `sinc3.sv`, its self-checking bench `dec_bench.sv` (`dec_bench.sh`; `dec_bench_model.sh`
+  adds the loop model's bitstream) and the Icarus reset test `dec_reset.sv` (`dec_reset.sh`);
+  `flow/`: the decimator through the stock OpenROAD flow (`dec_flow.sh`, `config.mk`, `sinc3.sdc`,
+  `dec_sta.tcl`).
+- `doc/datasheet.md`: the datasheet, with the plots `doc/model_*.png` (generated by `make records`,
+  python/meret/model_bench.py) and the layouts.
+- `tests/`: the Python tests (`tests/cases/`: the decks the runner's tests use); `tests/faults/`:
+  planted bugs, each a patch applied to a copy (a bias start-up slip, a layout slip in `dac1.tcl`, the
+  solver's swapped DAC delay, DAC2's reference diode with one unit, which moves the model's SNDR, and a comb's
+  delay in the decimator).
 - `doc/design_review.rst`: each review finding, its failing case, severity, fix and the test or run
   that covers it. `doc/design-notes.md`: each design failure with its cause and fix, the attempts on
   the noise row and on the overload recovery, the layouts' method, the crossings.
@@ -120,6 +149,6 @@ design notes record.
 
 `signoff/pending` lists every open item, and `make check` prints it: the noise row (missed by 5 to
 10 %), the comparator's inputs above VDD in overload, the overload recovery's hand-off (reviews A1 to
-A3), the real-number model, the sinc3 decimator and its flow, the second circuit fault and the logic
-fault, the datasheet, and runs not finished in this issue (TEST switched during a run, the recovery
-sweep, two block benches at the crossings on the drawn core).
+A3), and runs not finished (TEST switched during a run, the recovery sweep, two block benches at the
+crossings on the drawn core, a whole-modulator supply ramp). The model's SNDR meets its row with
+little margin, and misses the stretch row: OTA1's large-signal curve and the noise (design review M2).

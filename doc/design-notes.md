@@ -889,3 +889,136 @@ at the comparator (cp - cn). A positive input (INP > INN) raises x1, then x2; th
 1, retime gives D = 1, and each DAC then takes its current into the side that pulls its integrator back.
 Wire loads are estimates of the routed nets (C_w* below), pending the drawn core.
 
+
+## The real-number loop model and the decimator
+
+### What the model is, and where its parameters come from
+
+`model/loop.sv` is the loop in real numbers, as `spice/modulator.spice` connects it: two active-RC
+integrators, each with a two-pole large-signal op-amp, the direct path a3 through R3 into the
+comparator's input capacitance, the comparator, the retiming to CLK falling, the three DACs with their
+measured delay and edge, the overload detector with its recovery DAC, input-referred offset and noise.
+128 steps a clock; the lags are stepped exactly, the op-amp's slope curve linearised at the step's end
+(see the failures below). `model/top.sv` adds the input and the sinc3 decimator `rtl/sinc3.sv`;
+`model/build.sh` builds it with Verilator (7 to 8 s, `-j 2`, no `-march=native`).
+
+`python -m meret.model_bench sndr|agree` (signoff's command benches model_sndr and model_agree) runs,
+at the corner of the run and through its header and cells' netlist (`python/meret/spice_run.py`):
+
+| model parameter | bench | how |
+|---|---|---|
+| id1, id2, id3 at D = 1 and 0; ib1..ib3 (dacb) | model/benches/m_dc.sp | DC currents into held summing nodes |
+| R1 (inmux's switch and 10 ohm included), R2, R3 | m_dc | 20 mV across each input pair |
+| C1, C2; the DACs', switches' and wires' capacitance on each node; Cy | m_dc | AC at 1 MHz |
+| op-amp input capacitance (into Cx1, Cx2) | model/benches/m_ota.sp | AC at 1 MHz, outputs held |
+| large-signal curve S(v), swing | m_ota | open-loop output slope 20 to 80 ns after a step of 1 to 128 mV; output 0.9 us after ±256 mV |
+| A0, GBW, second pole | benches/ota1_loop.sp, ota2_loop.sp | A0 as printed; GBW and p2 fitted so that the model's integrator loop crosses 0 dB where the loop bench's does, with its phase margin; S(v) scaled to that GBW |
+| DAC delay and edge | model/benches/m_dac.sp | DAC1's current through retime, 50 % point from CLK's falling edge, 10-90 % time |
+| comparator offset, hysteresis | model/benches/m_comp.sp | 0.1 mV a clock ramp up and down through R3 |
+| input-referred offset | benches/offset.sp | less DAC1's asymmetry, which m_dc gives the model already |
+| noise (white sw and flicker kf) | benches/noise.sp | S(f) = sw + kf/f fitted to the .noise spectrum, scaled so that its 100 Hz to 10 kHz integral is the bench's vn_uvrms |
+
+Figures of one run (`signoff sim signoff/meret_shunt.toml model_sndr --corner tt,ss_cold,ff_hot`, at
+85 °C; before the noise was scaled to the bench's integral): id1 ∓9.25 µA and R1 2709 ohm at tt, so
+full scale I1·R1 25.07 mV (25.05 at ss_cold, 25.09 at ff_hot); dacb adds 1.70·I1 (its ratio "of no
+account", dacb's comment); A0 of OTA1 76.6 / 77.4 / 74.9 dB; OTA1's fitted second pole 3.28 / 3.08 /
+3.50 MHz (the loop bench's 2.43 MHz crossing and 77.4° at tt, 85 °C); OTA1's summing node 14.6 pF of
+input pair and 41 fF of the rest; t_dac 2.08 ns (D rising) and 2.18 ns (falling), the edge 0.70 and
+0.64 ns (the model takes their means); comparator offset −0.45 mV, hysteresis 0 (read −5.9 mV, below);
+OTA1's slope 38.5 kV/s a mV (6.1 MHz with its light load), compressing by 0.6 % at 16 mV, 2.2 % at
+32 mV (c3 about 21 /V², near the 17.7 /V² of the second review's case 1 at 85 °C), 8 % at 64 mV and
+22 % at 128 mV.
+
+### Failures met, cause and fix
+
+- **OTA1's poles from an open-loop AC run were wrong**: with C1 from each output to the driven opposite
+  input, the input reached the output through C1, and the gain "crossed" 0 dB at 32 MHz with −181° of
+  phase. Fix: the poles come from the loop benches (ota1_loop, ota2_loop), whose return ratio is the
+  loop's own; the model's op-amp is fitted to their crossing and margin in the model's own integrator
+  (`fit_opamp`, tested on a loop with a known answer).
+- **The first large-signal curve measured the output stage**: the held outputs' current 1 to 3 ns after
+  an input step read 4.4 mS a side and rose faster than linear up to 64 mV (a first stage of 150 µS
+  can't do that): the step reached the output stage's gate through the pair's capacitance. With that
+  curve the model's third harmonic was −76 dBc. Fix: the open-loop output's slope with only the
+  resistive and wire loads, 20 to 80 ns after the step, a compressing curve as the pair's tanh.
+- **ngspice control language**: `alterparam vst = $s.0e-3` left the parameter as it was (every step
+  gave the same figure), and `$k_$s` in an echo lost `$k`. Fix: `let vv = $s*1e-3`,
+  `alterparam vst=$&vv`, names as `{$k}_{$s}`. A `meas ... at=` the run's last point failed: measure
+  before the end.
+- **The noise fit's band integral was 5 % under the bench's** (1.99 against 2.10 µV at tt, 85 °C;
+  the fit weights each point by its size): the model's generator is scaled to the bench's integral,
+  the fit giving only the white-to-flicker shape (corner about 780 Hz at tt). At tt this moved the
+  model's SNDR from 73.45 to 73.19 dB on 8192 words; the bench uses 2^14 words (73.43 dB with the same
+  parameters; the estimate's own spread is about 0.2 dB there, 0.3 dB at 2^13: seeds 1, 2, 3 gave
+  73.19, 72.75, 73.13 dB at 2^13).
+- **Planted circuit faults that the model did not show**: DAC3's switch gates swapped (a3 inverted)
+  raised the model's SNDR at tt to 74.8 dB (the loop kept regulating with x2 at ±1 V, one 40-clock
+  recovery). A slip of the bias's divider tap would halve Iref, but ota1_loop then gives no phase margin
+  (its operating-point guard, by reading; not run), so the model bench could not run: a crash, no
+  catch. inmux's switch
+  width (w=2 for 20: R1 through inmux 4049 ohm against 2709, full scale 37 mV) was the first fault
+  committed: in the CI run of this issue its model SNDR stayed over 73, at 73.94 / 73.53 / 74.52 dB
+  at tt / ss_cold / ff_hot against 73.44 / 73.93 / 73.94 (the tone at a smaller share of full scale
+  gives OTA1 less distortion, and the
+  model's SNDR is set by distortion as much as by noise: its noise went to 2.46 µV at tt), so
+  signoff found no catch. A slip in the detector would have to make it act after fewer than 8 clocks to
+  show at −3 dBFS (the model with n_detect 8 to 16 gave the same SNDR). The fault is DAC2's reference diode with one
+  unit (a line lost): id2 1.894 µA against 0.959, and the model's SNDR 67.84 dB at tt, 85 °C (m_dc on
+  the patched netlist, the model with the rest of that corner's parameters, 2^14 words).
+- **The model's op-amp step** (the model's first cut): S taken at the step's start diverged for the
+  ideal op-amp (loop gain 7.5 a step at 2π·1 GHz and 1.2 ns): S is linearised at the step's end,
+  implicitly in vs; the +10 mV means then agree at 64, 128 and 256 steps a clock. The parameter
+  reader inlined by Verilator made a 45 to 52 s build: moved into a class's static methods, 7 to 8 s.
+  `$sin` at every step cost 3 of 8 s a million clocks: a sine and cosine pair rotated each step.
+
+### What the model shows
+
+- **OTA1's curve sets a third harmonic near −77 dBc** at −3 dBFS (tt, 85 °C, no noise: SNDR
+  76.9 dB; with OTA1's curve made linear 93.0 dB, with OTA2's made linear 76.0 dB, both linear
+  104.1 dB): the second review's case 1 estimated −91 dBc from a transistor run's ⟨v³⟩ at the summing
+  node (−6.4e-8 V³ at −20 mV, 27 °C); the model's is −1.9e-7 V³ at 85 °C (vs1 4.2 mV rms, 14 mV
+  peak). Not resolved: no transistor spectrum is long enough to settle it in ngspice. With the noise of
+  the noise row (2.1 µV at tt), the model's SNDR sits at 73.4 dB, 0.4 dB over the row; the stretch row
+  (77 dB) is missed. The plan's answers are the same as for ota1_crossover (more crossover, smaller
+  summing-node steps) and the chopped first integrator for the noise.
+- **The comparator changes its decision early both ways near its threshold**: on m_comp's 0.1 mV a
+  clock ramp at tt, 85 °C it first decided 1 at −2.45 mV going up and first 0 at +3.35 mV going down,
+  and between them its decisions came in runs of 8 or 9 clocks (a memory in the latch or its input
+  network, not found yet). In the loop the comparator's input moves by tens of mV a clock (I3·R3 is
+  82 mV), so the model takes the centre as the offset and no hysteresis.
+
+### The decimator
+
+`rtl/sinc3.sv` (Hogenauer, three integrators at the clock and three combs at one in 64, 19-bit
+wrap-around registers, every register reset; word j ends on bit 64j + 60 after reset). dec_bench
+(Verilator) compares every word with the 190-tap FIR of three boxcars on the same bits: all ones
+(576,000 bits, every integrator wraps), zeros, alternating, five seeded densities, a single one, a
+first-order ΔΣ sine, and the loop model's bitstream (its ideal defaults, a −3 dBFS sine, 2^17 clocks);
+dec_reset (Icarus) counts unknown output bits after reset, mid-run resets included; dec_flow takes it
+through the kit's stock OpenROAD flow (sky130hd, CORNERS = slow fast, 5 % derate in the SDC, timed one
+corner at a time after routing with OpenRCX parasitics). Figures of the first runs (`signoff sim`,
+dec_bench dec_reset dec_flow, on 2 cores): failures 0 of 10,528 words (12,576 with the model's
+stream); unknowns 0 in 2,568 cycles; 0 routing violations; setup slack 58.495 ns (slow), hold slack
+0.212 ns (fast); 787 cells, 20,430 µm² of core at 41 %; the flow 106 s. Slips tried on copies: the
+third comb's delay fed from z2 (the planted fault: 10,478 failures); an integrator one bit short (4
+failures, only in the long all-ones stream); z3 not reset (9 failures, and 2,432 unknowns in
+dec_reset); dout not reset (2,546 unknowns); the decimation counter wrapping at 63 (no word checked:
+the bench exits non-zero, so it can't be a planted fault that is caught).
+
+### The long records (`make records`, model_records at tt, 85 °C)
+
+Run twice, the second after the plotting code was written once (same figures, the same PNGs):
+- SNDR against amplitude (2^14 words, 1 kHz): −1.9, 8.5, 18.6, 28.8, 38.8, 48.8, 58.8, 68.7 dB at
+  −80 to −10 dBFS in 10 dB steps; 72.1 at −6, 73.44 at −3, 73.36 at −2, 72.91 at −1 dBFS; 12.3 dB at
+  0 dBFS (beyond full scale the overload recovery acts: a miss of the plain modulator that OVL
+  flags). Dynamic range (SNDR 0 dB) about 78 dB.
+- Spectrum at −3 dBFS with 2^16 words: SNDR 73.44 dB, the third harmonic near −80 dBFS
+  (`doc/model_spectrum.png`).
+- DC range, −30 to +30 mV in 2.5 mV steps, no noise, the specification's mean from rest: within
+  0.0030 of the ideal over ±20 mV, with no overload flag there.
+- Idle tones, DC 0, 50, 250 and 1000 µV, no noise, 2^14 words: the largest in-band spur −134.9,
+  −123.4, −119.3 and −120.5 dBFS.
+- NTF: the model's bitstream at −40 dBFS, matched to the solver's ((z − 1)/(z − 1/3))² at fs/4,
+  follows its 40 dB a decade from 10 kHz to 100 kHz and lies up to about 7 dB under it between
+  100 kHz and 1 MHz (read off `doc/model_ntf.png`).
+Not run: the records at ss_cold and ff_hot.
