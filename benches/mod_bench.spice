@@ -75,6 +75,9 @@ COVL ovl 0 20f
 * non-overlapping phases at each clock edge; with the default, steps of up to 1 ns across an edge
 * let a decision race through both latches in one step at ff_hot (design notes, "Benches and tools")
 .option trtol=1
+* KLU, ngspice's sparse solver for circuits of this size: the same bits, a fifth less time (design
+* notes, "Benches and tools")
+.option klu
 .tran 1n {tstop} 0 5n
 * constant vectors for the post script (python/meret/post_mean.py), which reads them from the log
 .csparam t_first={t_first_p}

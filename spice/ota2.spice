@@ -4,24 +4,15 @@
 * ---- BIAS ----
 * reference diode: eight PMOS units (w=2 l=0.5, 0.125 uA each); l=0.5 and the low density keep
 * |Vgs| near 0.86 V at tt and 1.0 V at ss_cold, so that bias's sink at IBT keeps about 0.6 V at 1.62 V
-XMR1 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR3 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR4 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR5 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR6 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR7 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR8 IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR IBT IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
 * NMOS bias leg: two PMOS units (0.25 uA) into an NMOS unit diode (w=1 l=2: long, the mirror
 * reference of the tail, the CMFB tail and the output sinks, all built of the same 1 um fingers)
-XMB1 nb IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB3 nb IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB nb IBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMB2 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- FIRST STAGE ----
 * tail: two NMOS units, 0.5 uA; its drain sits at 0.24 V at ss_cold (1.62 V), 0.18 V above Vdsat
-XM0A tl nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM0B tl nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM0 tl nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 * input pair: w=4 l=0.5 in weak inversion at 0.25 uA (gm near 7 uS); about 15 fF on each summing
 * node, small against C2
 XM1 x1 INP tl VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

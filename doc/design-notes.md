@@ -688,6 +688,26 @@ under the 1 % limit.)
   to 1.06 ns. Fix: mod_bench sets `.option trtol=1`: steps across the edges are then at most 0.52 ns,
   and a rerun of the same case to 31.3 µs had no bit change at a rising edge (62 changes, all at the
   falling edge), at 1.8 times the run time.
+- **The whole-modulator transients set CI's time** (23 of them, and one more in each model_agree;
+  each about 12 to 15 CPU-minutes in the CI runs, which took 51 min 49 s and 63 min 35 s). A
+  16 µs run of mod_dc at tt (cut from the bench's 57 µs, `rusage all`) spent 73 % of its time
+  loading devices, 11,475 accepted time points (about 37 at each rising edge, 49 at each falling
+  edge, 30 between) and 4.5 iterations a point. Fixes, each checked on that cut against the bits
+  it read at mid-bit: ngspice's KLU solver (`.option klu` in mod_bench: the same 51 bits, 200 ->
+  159 s of analysis with three runs side by side); parallel unit devices of the schematic blocks
+  (bias's mirror and cascode units, ota2's, dac2's and dacb's) written as one instance with
+  `mult=N m=N` in place of N instances (808 -> 681 MOSFETs; the kit's nfet and pfet bins do not
+  change with mult, and their mismatch scales as 1/sqrt(l w mult), so the samples keep the units'
+  statistics; the same bits on the cut). The drawn OTA1 and DAC1 keep their extracted devices.
+  The whole mod_dc at tt then took 8 min 33 s of CPU (0.39801, 134.52 µA; before, 0.39814 and
+  134.51 µA) and at ff_hot 9 min 13 s (0.39789), two runs side by side. Tried and not taken:
+  a 10 ns time-step limit in place of 5 ns (2 % faster, the same bits); `.option bypass=1`
+  (29 % faster, but its bits and start-up current differ from the full evaluation's, 139.03
+  against 139.16 µA, so it is not the benches' setting); trtol=2 (a quarter faster, bits
+  differ; trtol=1 stays for the retiming race above); `method=gear` (30 % slower). After the
+  change, at tt: offset_sigma 0.189 mV (0.212 before: the samples' draws differ), fs_mismatch
+  24.655 to 25.289 mV, bias_pm 64.2°, ota2_pm_dm 102.0°, model_sndr 73.44 dB (signoff sim, one
+  bench at tt each).
 - **Plain ngspice and signoff disagreed for devices with nf > 1** (ota2 leg 2.90 against 2.69 µA):
   signoff's `.spiceinit` sets `ngbehavior=hsa`. Hand runs use the same setting.
 - **ngspice control-language traps**: `vector(2)` is [0, 1], not zeros; `>` in `.control` is a
