@@ -143,3 +143,18 @@ def test_run_returns_figures_and_fails_on_trouble(tmp_path):
         spice_run.run(CASES / "spice_run_ok.sp", tmp_path / "need", header, netlist, need=("missing",))
     with pytest.raises(spice_run.SpiceError):
         spice_run.run(CASES / "spice_run_bad_meas.sp", tmp_path / "bad", header, netlist)
+
+
+def test_trouble_passes_a_converged_gmin_homotopy_and_nothing_after_it_fails():
+    converged = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\nNote: True gmin stepping completed\nv_out = 0.25\n")
+    assert spice_run.trouble(converged) == []
+    # true gmin stepping failed too, then source stepping: every failure is trouble
+    fell = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+            "Note: Starting source stepping\nWarning: source stepping failed\n"
+            "Note: Transient op started\n")
+    assert len(spice_run.trouble(fell)) == 3
+    # a dynamic gmin failure with nothing after it is trouble
+    assert spice_run.trouble("Warning: Dynamic gmin stepping failed\n") == ["Warning: Dynamic gmin stepping failed"]
+    assert spice_run.trouble("Error: no such vector v(x)\n") == ["Error: no such vector v(x)"]

@@ -16,6 +16,26 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 # what ngspice prints when a run went wrong but it still exits 0
 TROUBLE = re.compile(r"(?i)\berror\b|\bfailed\b|singular matrix|timestep too small|"
                      r"no such vector|unknown subckt|could not find|not found")
+# one homotopy giving way to the next within a converged operating point: ngspice's dynamic gmin
+# stepping failed and its true gmin stepping then completed (a failed true gmin or source stepping,
+# or the transient-op fallback after them, stays trouble)
+DYNAMIC_GMIN_FAILED = re.compile(r"(?i)dynamic gmin stepping failed")
+TRUE_GMIN_DONE = re.compile(r"(?i)true gmin stepping completed")
+
+
+def trouble(log):
+    """The lines of an ngspice log that show a run gone wrong."""
+    lines = log.splitlines()
+    bad = []
+    for i, line in enumerate(lines):
+        if not TROUBLE.search(line):
+            continue
+        if DYNAMIC_GMIN_FAILED.search(line):
+            after = next((l for l in lines[i + 1:] if "gmin stepping" in l.lower() and "starting true" not in l.lower()), "")
+            if TRUE_GMIN_DONE.search(after):
+                continue
+        bad.append(line)
+    return bad
 
 
 class SpiceError(RuntimeError):
@@ -101,7 +121,7 @@ def run(source, folder, header=None, netlist=None, params=None, before_endc=(), 
     (folder / "run.log").write_text(log)
     if done.returncode != 0:
         raise SpiceError(f"{deck}: ngspice exited {done.returncode} (log: {folder / 'run.log'})")
-    bad = [line for line in log.splitlines() if TROUBLE.search(line)]
+    bad = trouble(log)
     if bad:
         raise SpiceError(f"{deck}: " + "; ".join(bad[:3]) + f" (log: {folder / 'run.log'})")
     found = figures(log)
