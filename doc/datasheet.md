@@ -64,26 +64,26 @@ corner, python/meret/model_bench.py).
 | parameter | min | typ (tt) | max | source, run |
 |---|---|---|---|---|
 | full scale, I1·(R1 + Rsw), at 85 °C | 25.05 mV | 25.07 mV | 25.09 mV | schematic, DAC1 extracted (m_dc in model_sndr, CI run) |
-| full scale under mismatch, 30 samples | 24.70 mV | | 25.28 mV | extracted, CI run (fs_mv) |
-| mean at +10 mV (ideal 0.4) | 0.3977 | 0.3981 | 0.3981 | extracted, CI run (mod_dc): gain and offset error together −0.5 % of 0.4 |
+| full scale under mismatch, 30 samples | 24.66 mV | | 25.29 mV | extracted, CI run (fs_mv) |
+| mean at +10 mV (ideal 0.4) | 0.3978 | 0.3980 | 0.3980 | extracted, CI run (mod_dc): gain and offset error together −0.5 % of 0.4 |
 | mean at −20 mV, input CM −50 / +50 mV (ideal −0.8) | | −0.7983 / −0.7961 | | extracted, CI run (mod_range, tt) |
-| mean from a railed start, +20 mV; −20 mV | 0.7964; −0.7977 | 0.7970; −0.7971 | 0.7971; −0.7966 | extracted, CI run (mod_adverse) |
-| offset before trim, σ of 30 samples | | 0.226 mV | | extracted, CI run (offset, tt): ±3σ is ±0.68 mV about the samples' mean |
+| mean from a railed start, +20 mV; −20 mV | 0.7961; −0.7977 | 0.7968; −0.7974 | 0.7970; −0.7965 | extracted, CI run (mod_adverse) |
+| offset before trim, σ of 30 samples | | 0.189 mV | | extracted, CI run (offset, tt): ±3σ is ±0.57 mV about the samples' mean |
 | input noise, 100 Hz to 10 kHz, at 85 °C | 1.981 µVrms | 2.101 µVrms | 2.208 µVrms | schematic and extracted, CI run (noise): **an estimate from .noise** with the DACs held (ngspice has no periodic noise analysis); **misses the 2.0 µV limit at tt and ss_cold** |
-| SNDR, −3 dBFS 1 kHz, 100 Hz to 10 kHz, at 85 °C | 73.44 dB | 73.44 dB | 73.94 dB | model, after the RTL decimator, 2^14 words (model_sndr, CI run: 73.44 / 73.93 / 73.94 dB at tt / ss_cold / ff_hot); the stretch row's 77 dB is missed |
+| SNDR, −3 dBFS 1 kHz, 100 Hz to 10 kHz, at 85 °C | 73.44 dB | 73.44 dB | 73.97 dB | model, after the RTL decimator, 2^14 words (model_sndr, CI run: 73.44 / 73.93 / 73.97 dB at tt / ss_cold / ff_hot); the stretch row's 77 dB is missed |
 | peak SNDR; dynamic range (SNDR 0 dB) | | 73.4 dB at −3 dBFS; about 78 dB | | model, make records (`doc/model_sndr_amplitude.png`) |
 | SNDR at 0 dBFS | | 12 dB | | model, make records: beyond full scale the overload recovery acts |
 | DC transfer within ±20 mV: worst error of the mean | | 0.003 | | model, make records, no noise (2.5 mV steps) |
 | idle tones, DC 0 to 1 mV: largest in-band spur | | −119 dBFS | | model, make records, no noise |
-| model against transistors, mean at +10 mV | | 0.0002 | 0.0011 | model_agree, CI run (model 0.3984 / 0.3987 / 0.3981 against the transistors' 0.3981 / 0.3977 / 0.3978) |
-| supply current, normal mode, +10 mV | 122.5 µA | 134.5 µA | 151.2 µA | extracted, CI run (mod_dc) |
+| model against transistors, mean at +10 mV | | 0.0004 | 0.0010 | model_agree, CI run (model 0.3984 / 0.3987 / 0.3981 against the transistors' 0.3980 / 0.3978 / 0.3979) |
+| supply current, normal mode, +10 mV | 122.5 µA | 134.5 µA | 151.1 µA | extracted, CI run (mod_dc) |
 | supply current, most over every bench and corner | | | 153.4 µA | extracted, CI run (ff_hot, mod_overload, after ±30 mV) |
 | start-up: bias settled after a 10 µs supply ramp | | | 1 % at 20 µs | schematic, CI run (bias_start, bias_start_cases) |
 | start-up: the mean valid within | | | 8 µs + 64 clocks (17.8 µs) | extracted, CI run (mod_adverse from the railed start: the benches' allowance, met; not a measured start-up time) |
 | overload: OVL rises after the last change of the bit | | 25.0 clocks at each corner | | schematic, CI run (blk_ovld; the row 24 to 26) |
 | overload: OVL length | | 40.0 clocks at each corner | | schematic, CI run (blk_ovld; the row 39.5 to 40.5) |
-| overload: mean after a surge of +30 mV; −30 mV (then ±20 mV) | 0.7922; −0.7977 | 0.7969; −0.7974 | 0.7970; −0.7924 | extracted, CI run (mod_overload); **at ff_hot a second recovery falls in the window** (early 0.6875, x1 0.2525 V): see below |
-| test mode: mean (ideal 0.500) | 0.4961 | 0.4987 | 0.5011 | extracted, CI run (mod_test) |
+| overload: mean after a surge of +30 mV; −30 mV (then ±20 mV) | 0.7923; −0.7977 | 0.7970; −0.7974 | 0.7971; −0.7925 | extracted, CI run (mod_overload); **at ff_hot a second recovery falls in the window** (early 0.6875, x1 0.2718 V): see below |
+| test mode: mean (ideal 0.500) | 0.4959 | 0.4987 | 0.5012 | extracted, CI run (mod_test) |
 | test mode: mean under mismatch, 30 samples | 0.4855 | | 0.5119 | schematic, CI run (2 of 30 outside 0.49 to 0.51) |
 | decimator: word rate; format | | 101.5625 kS/s; 19 bits unsigned | | rtl/sinc3.sv |
 | decimator: latency | | word j ends on bit 64j + 60 after reset; the sinc3's group delay is 94.5 clocks (14.5 µs) | | dec_bench |
@@ -99,7 +99,7 @@ Drive TEST high (the pins are then disconnected; the input is the on-chip divide
 ideal mean is 0.500 by the divider's ratio and the switch replicas), wait for the 8 µs start-up and
 64 clocks (or discard the decimator's first 3 words after reset), and read the bitstream's mean or
 the decimator's words: the locked row expects 0.500 ± 0.02 at every corner (a word of 196,608 ±
-2,621). The corners gave 0.4961 to 0.5011; mismatch alone moved it over 0.4855 to 0.5119 (30
+2,621). The corners gave 0.4959 to 0.5012; mismatch alone moved it over 0.4855 to 0.5119 (30
 samples), so a limit tighter than ±0.015 would fail some parts.
 
 ## Curves
@@ -119,7 +119,7 @@ samples), so a limit tighter than ±0.015 would fail some parts.
 - **OTA1's distortion**: in the model, OTA1's measured large-signal curve gives a third harmonic near
   −77 dBc at −3 dBFS (design review M2); no transistor spectrum confirms it.
 - **Overload at ff_hot**: after a ±30 mV surge the loop can run a second recovery once the first hands
-  over (early mean 0.6875, integrator 1 at 0.2525 V, OVL active in the window); the mean itself holds.
+  over (early mean 0.6875, integrator 1 at 0.2718 V, OVL active in the window); the mean itself holds.
 - **Comparator input room**: in overload the higher comparator input rises 226 to 378 mV above VDD
   (no clamp yet).
 - **Test mode under mismatch**: 2 of 30 samples fall outside ±0.01 of the ideal mean (all within the

@@ -708,6 +708,14 @@ under the 1 % limit.)
   change, at tt: offset_sigma 0.189 mV (0.212 before: the samples' draws differ), fs_mismatch
   24.655 to 25.289 mV, bias_pm 64.2°, ota2_pm_dm 102.0°, model_sndr 73.44 dB (signoff sim, one
   bench at tt each).
+- **model_agree failed at ss_cold after that change** (the CI run on ec11007, which otherwise gave the
+  figures of the run on 5fc302d): its own run of ota1_loop printed "Dynamic gmin stepping failed",
+  and python/meret/spice_run.py took any line with "failed" as a run gone wrong. In that log each
+  such line is followed by "True gmin stepping completed": one homotopy gave way to the next and
+  the operating point converged; signoff's own ota1_loop at ss_cold, in the same run, had the same
+  lines and met its rows. Fix: `spice_run.trouble` passes a dynamic gmin failure that a completed
+  true gmin stepping follows, and still refuses a failed true gmin or source stepping (tests in
+  tests/test_model_bench.py). model_agree at ss_cold then gave 0.00097 (signoff sim).
 - **Plain ngspice and signoff disagreed for devices with nf > 1** (ota2 leg 2.90 against 2.69 µA):
   signoff's `.spiceinit` sets `ngbehavior=hsa`. Hand runs use the same setting.
 - **ngspice control-language traps**: `vector(2)` is [0, 1], not zeros; `>` in `.control` is a
