@@ -76,10 +76,10 @@ planted faults caught (bias_start_cases 99.999 %, decimator_bench 12,525 failure
 | OTA1 alone, drawn: A0 | ≥ 70 dB | 81.9 | 86.9 | 75.3 | met; DRC 0, LVS match, 62,005 µm² |
 | DAC1 alone, drawn: I1/Iref | 1.99 to 2.01 | 2.0002 | 2.0003 | 2.0003 | met; DRC 0, LVS match, 6,022 µm²; planted layout fault caught |
 
-The whole modulator's 23 transients (and one more in each model_agree) set CI's time: about 9 to
-10 minutes of CPU each since their parallel unit devices became one instance each and the benches
-took ngspice's KLU solver (design notes, "Benches and tools"; before, 12 to 15 minutes and CI runs
-of 51 min 49 s and 63 min 35 s). The signoff run of the models configuration took 42 min 18 s of the
+The whole modulator's 23 transients (and one more in each model_agree) set CI's time: mod_dc took
+8 min 33 s and 9 min 13 s of CPU at tt and ff_hot (signoff sim, two side by side) once the parallel
+unit devices became one instance each and the benches took ngspice's KLU solver (design notes, "Benches and tools"; before, 12 to 15 minutes and CI runs
+of 51 min 49 s and 63 min 35 s). Its spec check in the models configuration took 42 min 18 s of the
 48 min 24 s, over the 30 minutes that the plan aims at (listed, `ci_time`).
 
 ## Set-up and use
