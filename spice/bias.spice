@@ -9,9 +9,9 @@ XMPK nk IB1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=80
 XMPKC vgn VSS nk nk sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- NMOS MIRROR: UNITS 3.2/16 AT vgn, CASCODES 3.2/2 AT vcn ----
-* unit 3.2/16 nf=1: 0.24 uA at Vov about 0.1 V for headroom, 51 um2 for flicker; whole units, one
-* instance written mult=N m=N (the kit's nfet bins change with nf, not with mult; its mismatch scales as
-* 1/sqrt(mult)). Input: 20 units, diode over their cascodes
+* unit 3.2/16 nf=1: 0.24 uA at Vov about 0.1 V for headroom, 51 um2 for flicker; whole units, each
+* group of N one instance with mult=N m=N (the kit's nfet bins change with nf, not with mult; its
+* mismatch scales as 1/sqrt(mult)). Input: 20 units, diode over their cascodes
 XMNDS nd vgn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=16 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98 mult=20 m=20
 XMNDC vgn vcn nd VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98 mult=20 m=20
 
